@@ -1,0 +1,136 @@
+import numpy as np
+from laygo2.object.database import Design
+
+from javor.leaf import leaf
+from javor.primitives import draw, guard_ring
+from javor.tech import sky130a
+
+# spacing between bounding boxes: across columns, and between the rows
+COLUMN_GAP = 400
+ROW_GAP = 1200
+
+
+def devices(sizes):
+    source, degeneration, cascode = sizes["source"], sizes["degeneration"], sizes["cascode"]
+    return {
+        "source": leaf(source["device"], w=source["w"], l=source["l"], nf=1),
+        "degeneration": leaf(degeneration["device"], w=degeneration["w"], l=degeneration["l"], nx=1),
+        "cascode": leaf(cascode["device"], w=cascode["w"], l=cascode["l"], nf=cascode["nf"]),
+    }
+
+
+def leaves(sizes):
+    return list(devices(sizes).values())
+
+
+def draw_cell(design, grid, sizes, origin=(0, 0), prefix="cc"):
+    """Ten degenerated source segments under one cascode.
+
+    Each column holds a res_high_po segment with the source nfet above it; the
+    segment's source stripe sits straight over the resistor's top contact.
+    Returns the nets' anchors {"net": (layer, box)}.
+    """
+    parts = devices(sizes)
+    source, resistor, cascode = parts["source"], parts["degeneration"], parts["cascode"]
+    segments = sizes["segments"]
+    x0, y0 = origin
+
+    source_width = source.bbox[1][0]
+    resistor_width, resistor_height = resistor.bbox[1]
+    pitch = sky130a.snap(max(source_width, resistor_width) + COLUMN_GAP)
+
+    # resistor centred under the segment's source stripe
+    stripe_x = draw.centre(source.terminals["S0"][0])[0]
+    resistor_shift = stripe_x - resistor_width // 2
+    left_pad = max(0, -resistor_shift)
+
+    resistors, sources = [], []
+    for index in range(segments):
+        column = x0 + left_pad + index * pitch
+        resistors.append(draw.place(design, grid, resistor, f"{prefix}r{index}",
+                                    (column + resistor_shift, y0)))
+        sources.append(draw.place(design, grid, source, f"{prefix}m{index}",
+                                  (column, y0 + resistor_height + ROW_GAP)))
+
+    # resistor top to segment source
+    for resistor_instance, source_instance in zip(resistors, sources):
+        top = draw.terminal(resistor_instance, resistor, "B0")[0]
+        stripe = draw.terminal(source_instance, source, "S0")[0]
+        x = draw.centre(stripe)[0]
+        draw.rect(design, "met1", [[stripe[0][0], top[1][1] - 300], [stripe[1][0], stripe[0][1] + 300]])
+
+    # resistor bottoms: one met1 bar, the vss rail
+    bottoms = [draw.terminal(instance, resistor, "A0")[0] for instance in resistors]
+    rail = [[bottoms[0][0][0], bottoms[0][0][1]], [bottoms[-1][1][0], bottoms[-1][1][1]]]
+    draw.rect(design, "met1", rail)
+
+    # segment drains: the cs strap on M2
+    drains = [draw.terminal(instance, source, "D0")[0] for instance in sources]
+    stripe_bottom, stripe_top = drains[0][0][1], drains[0][1][1]
+    cs_y = draw.track((stripe_bottom + stripe_top) // 2, sky130a.PITCH["met2"])
+    drain_x = [draw.centre(box)[0] for box in drains]
+    for x in drain_x:
+        draw.via(design, "via1", x, cs_y)
+    draw.hwire(design, "met2", drain_x[0], drain_x[-1], cs_y, width=200)
+
+    # segment gates: the vb bar on met1
+    gates = [draw.terminal(instance, source, "G0")[0] for instance in sources]
+    vb = draw.rect(design, "met1", [[gates[0][0][0], gates[0][0][1]], [gates[-1][1][0], gates[-1][1][1]]])
+
+    # cascode, centred over the array
+    array_left = sources[0].bbox[0][0]
+    array_right = sources[-1].bbox[1][0]
+    cascode_width = cascode.bbox[1][0]
+    cascode_y = sources[0].bbox[1][1] + ROW_GAP
+    cascode_x = sky130a.snap((array_left + array_right - cascode_width) / 2)
+    cascode_instance = draw.place(design, grid, cascode, f"{prefix}c", (cascode_x, cascode_y))
+
+    names = sorted(cascode.terminals)
+    cascode_sources = [draw.terminal(cascode_instance, cascode, name)[0] for name in names if name.startswith("S")]
+    cascode_drains = [draw.terminal(cascode_instance, cascode, name)[0] for name in names if name.startswith("D")]
+    cascode_gates = [draw.terminal(cascode_instance, cascode, name)[0] for name in names if name.startswith("G")]
+    bottom, top = cascode_sources[0][0][1], cascode_sources[0][1][1]
+    pitch2 = sky130a.PITCH["met2"]
+    source_y = draw.track(bottom + (top - bottom) // 4, pitch2)
+    drain_y = draw.track(bottom + 3 * (top - bottom) // 4, pitch2)
+
+    xs = sorted(draw.centre(box)[0] for box in cascode_sources)
+    for x in xs:
+        draw.via(design, "via1", x, source_y)
+    draw.hwire(design, "met2", xs[0], xs[-1], source_y, width=200)
+
+    # cascode source down to cs, on M2 over the vb bar
+    middle = xs[len(xs) // 2]
+    draw.vwire(design, "met2", middle, cs_y, source_y, width=300)
+
+    xd = sorted(draw.centre(box)[0] for box in cascode_drains)
+    for x in xd:
+        draw.via(design, "via1", x, drain_y)
+    out = draw.hwire(design, "met2", xs[0], xs[-1], drain_y, width=200)
+
+    gate_boxes = sorted(cascode_gates, key=lambda box: box[0][0])
+    vcas = draw.rect(design, "met1", [[gate_boxes[0][0][0], gate_boxes[0][0][1]],
+                                      [gate_boxes[-1][1][0], gate_boxes[-1][1][1]]])
+    return {"out": ("met2", out), "vb": ("met1", vb), "vcas": ("met1", vcas), "vss": ("met1", rail),
+            "top": cascode_instance.bbox[1][1]}
+
+
+def tie_rail(design, rail, ring):
+    """Join the resistor rail to the ring's met1 on both sides."""
+    (rx0, ry0), (rx1, ry1) = rail
+    (gx0, _), (gx1, _) = ring
+    inner = guard_ring.MET1_OFFSET + guard_ring.MET1_WIDTH
+    draw.rect(design, "met1", [[gx0 + inner - 100, ry0], [rx0 + 100, ry1]])
+    draw.rect(design, "met1", [[rx1 - 100, ry0], [gx1 - inner + 100, ry1]])
+
+
+def cell(sizes, name="current_cell"):
+    design = Design(name=name, libname="javor")
+    grid = sky130a.placement_grid()
+    anchors = draw_cell(design, grid, sizes)
+    for net in ("out", "vb", "vcas"):
+        layer, box = anchors[net]
+        draw.label(design, net, layer, box)
+    ring = guard_ring.p_ring(design, design.bbox)
+    tie_rail(design, anchors["vss"][1], ring)
+    return design

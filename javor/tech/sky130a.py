@@ -1,0 +1,143 @@
+import numpy as np
+from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
+from laygo2.object.physical import Rect, VirtualInstance
+from laygo2.object.template import UserDefinedTemplate
+
+KIT = "sky130A"
+
+# laygo2 coordinates are integer nanometres; Magic runs with 'snap internal' (5 nm)
+MAGIC_SCALE = 0.2
+MANUFACTURING_GRID = 5
+
+# drawn layers, as Magic's sky130A technology names them
+LAYERS = {
+    "li1": "locali",
+    "met1": "metal1",
+    "met2": "metal2",
+    "met3": "metal3",
+    "ptap": "psubdiff",
+    "ntap": "nsubdiff",
+    "nwell": "nwell",
+}
+
+# widths and spacings in nm (periphery rules of the sky130 PDK)
+WIRE = {
+    "li1": {"width": 170, "space": 170},
+    "met1": {"width": 140, "space": 140},
+    "met2": {"width": 140, "space": 140},
+    "met3": {"width": 300, "space": 300},
+}
+
+# Magic paints a contact type over the cut plus its base enclosure, so each via
+# below is the contact box and the metal it needs around it: all round, then
+# the extra enclosure on the two ends along the wire.
+VIA = {
+    "mcon": {"cut": "viali", "size": 170, "bottom": ("li1", 0, 0), "top": ("met1", 30, 30)},
+    "via1": {"cut": "via1", "size": 260, "bottom": ("met1", 0, 30), "top": ("met2", 0, 30)},
+    "via2": {"cut": "via2", "size": 280, "bottom": ("met2", 0, 45), "top": ("met3", 25, 25)},
+}
+
+
+def snap(value):
+    return int(MANUFACTURING_GRID * round(value / MANUFACTURING_GRID))
+
+
+def via_pad(via, layer_side, along="x"):
+    """Size (x, y) of a via's metal pad on one side."""
+    rule = VIA[via]
+    _, around, extra = rule[layer_side]
+    size = rule["size"] + 2 * around
+    if along == "x":
+        return size + 2 * extra, size
+    return size, size + 2 * extra
+
+
+def via_rects(via, x, y, bottom_along="x", top_along="x"):
+    """Rectangles of one via centred at (x, y): [(magic layer, [[x0, y0], [x1, y1]]), ...]."""
+    rule = VIA[via]
+    half = rule["size"] // 2
+    rects = [(rule["cut"], [[x - half, y - half], [x + half, y + half]])]
+    for side, along in (("bottom", bottom_along), ("top", top_along)):
+        layer = rule[side][0]
+        width, height = via_pad(via, side, along)
+        rects.append((LAYERS[layer], [[x - width // 2, y - height // 2], [x + width // 2, y + height // 2]]))
+    return rects
+
+
+def via_template(via, bottom_along="x", top_along="x"):
+    def bbox(params=None):
+        width, height = np.max([via_pad(via, side, along) for side, along in
+                                (("bottom", bottom_along), ("top", top_along))], axis=0)
+        return np.array([[-width // 2, -height // 2], [width // 2, height // 2]])
+
+    def pins(params=None):
+        return {}
+
+    def generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
+        elements = {}
+        for index, (layer, xy) in enumerate(via_rects(via, 0, 0, bottom_along, top_along)):
+            elements[f"r{index}"] = Rect(xy=xy, layer=[layer, "drawing"])
+        return VirtualInstance(name=name, libname="javor", cellname=f"via_{via}", xy=np.array([0, 0]),
+                               native_elements=elements, shape=shape, pitch=pitch, transform=transform,
+                               unit_size=bbox()[1] - bbox()[0], pins=pins())
+
+    return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name=f"via_{via}")
+
+
+def track_pitch(wire, vias):
+    """Centre pitch of a routing track: the widest via pad on the layer, then the spacing."""
+    widest = WIRE[wire]["width"]
+    for via, side, along in vias:
+        width, height = via_pad(via, side, along)
+        widest = max(widest, height if along == "x" else width)
+    return snap(widest + WIRE[wire]["space"] + MANUFACTURING_GRID - 1)
+
+
+# vertical met1, horizontal met2; vertical met3 over met2; li1 under met1
+PITCH = {
+    "li1": track_pitch("li1", [("mcon", "bottom", "y")]),
+    "met1": track_pitch("met1", [("via1", "bottom", "y"), ("mcon", "top", "y")]),
+    "met2": track_pitch("met2", [("via1", "top", "x"), ("via2", "bottom", "x")]),
+    "met3": track_pitch("met3", [("via2", "top", "y")]),
+}
+
+
+def placement_grid(name="placement", pitch=MANUFACTURING_GRID * 2):
+    grid_x = OneDimGrid(name=f"{name}_x", scope=[0, pitch], elements=[0])
+    grid_y = OneDimGrid(name=f"{name}_y", scope=[0, pitch], elements=[0])
+    return PlacementGrid(name=name, vgrid=grid_x, hgrid=grid_y)
+
+
+def routing_grid(vertical, horizontal, via, x_offset=0, y_offset=0, via_along=("y", "x")):
+    """A laygo2 routing grid with vertical wires on one layer, horizontal on another."""
+    grid_x = OneDimGrid(name=f"{vertical}_x", scope=[0, PITCH[vertical]], elements=[x_offset % PITCH[vertical]])
+    grid_y = OneDimGrid(name=f"{horizontal}_y", scope=[0, PITCH[horizontal]], elements=[y_offset % PITCH[horizontal]])
+    template = via_template(via, bottom_along=via_along[0], top_along=via_along[1])
+    return RoutingGrid(
+        name=f"{vertical}_{horizontal}",
+        vgrid=grid_x,
+        hgrid=grid_y,
+        vwidth=CircularMapping([WIRE[vertical]["width"]]),
+        hwidth=CircularMapping([WIRE[horizontal]["width"]]),
+        vextension=CircularMapping([WIRE[vertical]["width"]]),
+        hextension=CircularMapping([WIRE[horizontal]["width"]]),
+        vlayer=CircularMapping([[LAYERS[vertical], "drawing"]], dtype=object),
+        hlayer=CircularMapping([[LAYERS[horizontal], "drawing"]], dtype=object),
+        pin_vlayer=CircularMapping([[LAYERS[vertical], "pin"]], dtype=object),
+        pin_hlayer=CircularMapping([[LAYERS[horizontal], "pin"]], dtype=object),
+        viamap=CircularMappingArray(elements=np.array([[template]]), dtype=object),
+        xcolor=CircularMapping([None], dtype=object),
+        ycolor=CircularMapping([None], dtype=object),
+        primary_grid="horizontal",
+        vextension0=CircularMapping([WIRE[vertical]["width"]]),
+        hextension0=CircularMapping([WIRE[horizontal]["width"]]),
+    )
+
+
+def kit_root(kit=KIT):
+    import os
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    path = os.path.join(root, kit)
+    if kit != KIT or not os.path.isdir(path):
+        raise ValueError(f"unknown kit {kit!r}: javor draws for {KIT} under PDK_ROOT ({root})")
+    return path
