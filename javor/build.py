@@ -41,7 +41,7 @@ def dac_unit(sizes, name="dac_unit"):
     for net in ("swp", "swn", "outp", "outn"):
         draw.label(design, net, *pair[net])
     ring = guard_ring.p_ring(design, design.bbox)
-    current_cell.tie_rail(design, cell["vss"][1], ring)
+    current_cell.tie_to_ring(design, cell, ring)
     return design
 
 

@@ -9,6 +9,13 @@ from javor.tech import sky130a
 COLUMN_GAP = 400
 ROW_GAP = 1200
 
+# The middle of the source row lies over 15 um from the ring, so a P+ tap
+# strip runs between the resistors and the sources, tied through li1 only
+# to keep it clear of the met1 that crosses it.
+TAP_ROW_GAP = 2000
+TAP_HEIGHT = 410
+TAP_CONTACT_INSET = 500
+
 
 def devices(sizes):
     source, degeneration, cascode = sizes["source"], sizes["degeneration"], sizes["cascode"]
@@ -50,7 +57,7 @@ def draw_cell(design, grid, sizes, origin=(0, 0), prefix="cc"):
         resistors.append(draw.place(design, grid, resistor, f"{prefix}r{index}",
                                     (column + resistor_shift, y0)))
         sources.append(draw.place(design, grid, source, f"{prefix}m{index}",
-                                  (column, y0 + resistor_height + ROW_GAP)))
+                                  (column, y0 + resistor_height + TAP_ROW_GAP)))
 
     # resistor top to segment source
     for resistor_instance, source_instance in zip(resistors, sources):
@@ -58,6 +65,15 @@ def draw_cell(design, grid, sizes, origin=(0, 0), prefix="cc"):
         stripe = draw.terminal(source_instance, source, "S0")[0]
         x = draw.centre(stripe)[0]
         draw.rect(design, "met1", [[stripe[0][0], top[1][1] - 300], [stripe[1][0], stripe[0][1] + 300]])
+
+    # tap strip between the rows
+    strip_y = y0 + resistor_height + TAP_ROW_GAP // 2
+    strip_left, strip_right = resistors[0].bbox[0][0], sources[-1].bbox[1][0]
+    strip = [[strip_left, strip_y - TAP_HEIGHT // 2], [strip_right, strip_y + TAP_HEIGHT // 2]]
+    draw.rect(design, "psubdiff", strip)
+    draw.rect(design, "li1", [[strip_left, strip_y - 85], [strip_right, strip_y + 85]])
+    draw.rect(design, "psc", [[strip_left + TAP_CONTACT_INSET, strip_y - 85],
+                              [strip_right - TAP_CONTACT_INSET, strip_y + 85]])
 
     # resistor bottoms: one met1 bar, the vss rail
     bottoms = [draw.terminal(instance, resistor, "A0")[0] for instance in resistors]
@@ -112,16 +128,20 @@ def draw_cell(design, grid, sizes, origin=(0, 0), prefix="cc"):
     vcas = draw.rect(design, "met1", [[gate_boxes[0][0][0], gate_boxes[0][0][1]],
                                       [gate_boxes[-1][1][0], gate_boxes[-1][1][1]]])
     return {"out": ("met2", out), "vb": ("met1", vb), "vcas": ("met1", vcas), "vss": ("met1", rail),
-            "top": cascode_instance.bbox[1][1]}
+            "strip": strip, "top": cascode_instance.bbox[1][1]}
 
 
-def tie_rail(design, rail, ring):
-    """Join the resistor rail to the ring's met1 on both sides."""
-    (rx0, ry0), (rx1, ry1) = rail
+def tie_to_ring(design, anchors, ring):
+    """Join the resistor rail (met1) and the tap strip (tap and li1) to the ring on both sides."""
     (gx0, _), (gx1, _) = ring
     inner = guard_ring.MET1_OFFSET + guard_ring.MET1_WIDTH
+    (rx0, ry0), (rx1, ry1) = anchors["vss"][1]
     draw.rect(design, "met1", [[gx0 + inner - 100, ry0], [rx0 + 100, ry1]])
     draw.rect(design, "met1", [[rx1 - 100, ry0], [gx1 - inner + 100, ry1]])
+    (sx0, sy0), (sx1, sy1) = anchors["strip"]
+    middle = (sy0 + sy1) // 2
+    draw.rect(design, "psubdiff", [[gx0, sy0], [gx1, sy1]])
+    draw.rect(design, "li1", [[gx0 + guard_ring.LI_OFFSET, middle - 85], [gx1 - guard_ring.LI_OFFSET, middle + 85]])
 
 
 def cell(sizes, name="current_cell"):
@@ -132,5 +152,5 @@ def cell(sizes, name="current_cell"):
         layer, box = anchors[net]
         draw.label(design, net, layer, box)
     ring = guard_ring.p_ring(design, design.bbox)
-    tie_rail(design, anchors["vss"][1], ring)
+    tie_to_ring(design, anchors, ring)
     return design

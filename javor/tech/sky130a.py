@@ -90,7 +90,8 @@ def track_pitch(wire, vias):
     for via, side, along in vias:
         width, height = via_pad(via, side, along)
         widest = max(widest, height if along == "x" else width)
-    return snap(widest + WIRE[wire]["space"] + MANUFACTURING_GRID - 1)
+    pitch = widest + WIRE[wire]["space"]
+    return -(-pitch // MANUFACTURING_GRID) * MANUFACTURING_GRID
 
 
 # vertical met1, horizontal met2; vertical met3 over met2; li1 under met1
@@ -102,7 +103,7 @@ PITCH = {
 }
 
 
-def placement_grid(name="placement", pitch=MANUFACTURING_GRID * 2):
+def placement_grid(name="placement", pitch=MANUFACTURING_GRID):
     grid_x = OneDimGrid(name=f"{name}_x", scope=[0, pitch], elements=[0])
     grid_y = OneDimGrid(name=f"{name}_y", scope=[0, pitch], elements=[0])
     return PlacementGrid(name=name, vgrid=grid_x, hgrid=grid_y)

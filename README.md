@@ -1,0 +1,42 @@
+# javor
+
+javor is a Python 3.11 library of sky130A analog layout primitives on laygo2, whose leaf devices are drawn by Magic's sky130 device generators. Two blocks are built from it alone: the 2-bit NRZ current-steering feedback DAC of a sigma-delta receiver, and the current-mode bandgap reference that sets its unit current.
+
+## Set-up
+
+On a fresh machine, the first command builds everything and signs it off, and the second runs the tests:
+
+```
+bash .ci/setup && make signoff
+bash .ci/setup && make test
+```
+
+The project needs the machine's `signoff` command as a tool, together with Magic, Netgen, ngspice, KLayout and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on rows of the open-items list.
+
+The Python packages are pinned in `pyproject.toml`. laygo2 0.6.9 is taken from PyPI. Its interface package imports matplotlib without declaring it, so the project pins matplotlib itself.
+
+## Make targets
+
+| target | what it does |
+|---|---|
+| `make` | builds every leaf, layout and netlist from source into `build/` |
+| `make signoff` | runs `signoff run` on each block configuration in `signoff/`, whole |
+| `make test` | runs pytest on the library, its checkers and measurements |
+
+## Repository layout
+
+| path | contents |
+|---|---|
+| `javor/` | the library: leaf devices, sky130A grids (`tech/`), laygo2 primitives (`primitives/`) and the Tcl scripts that Magic runs (`tcl/`) |
+| `blocks/NAME/` | the schematic template, sizing file and testbenches of each block |
+| `signoff/` | signoff configurations, the locked limits files and the open-items list |
+| `doc/` | reference documentation, the design review table and the testbench description |
+| `tests/` | pytest cases and their fixtures |
+| `.ci/` | set-up and CI scripts |
+| `build/` | every generated view and report, never committed |
+
+The files `signoff/dac.limits.toml` and `signoff/bandgap.limits.toml` are copies of the locked specification and are never edited.
+
+## Open items
+
+Open items are listed in `signoff/pending`, one row each, with the key padded and followed by the reason. signoff still runs and prints every listed row. The list holds only rows of the locked open-items list, narrowed where that helps, and rows whose reason starts with `tool:`.
