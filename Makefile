@@ -1,16 +1,15 @@
 PYTHON ?= .venv/bin/python
-BUILD ?= build
 JOBS ?= $(shell nproc)
 
-.PHONY: all leaves netlists layouts signoff test clean
+.PHONY: all netlists layouts signoff test clean
 
 all: netlists layouts
 
 netlists:
-	$(PYTHON) -m javor.netlist blocks/dac $(BUILD)/netlist
+	$(PYTHON) -m javor.netlist blocks/dac build/netlist
 
 layouts:
-	$(PYTHON) -m javor.build dac --build $(BUILD) --jobs $(JOBS)
+	$(PYTHON) -m javor.build dac --jobs $(JOBS)
 
 signoff: all
 	signoff run signoff/dac.toml
@@ -19,4 +18,4 @@ test:
 	$(PYTHON) -m pytest -q -n $(JOBS) tests
 
 clean:
-	rm -rf $(BUILD)
+	rm -rf build

@@ -1,19 +1,17 @@
 import argparse
 import sys
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from laygo2.object.database import Design
 
-from javor import magic
+from javor import magic, netlist
 from javor.primitives import current_cell, draw, guard_ring, switch_pair
 from javor.tech import sky130a
 
 
 def read_sizes(block="dac"):
-    with open(Path("blocks") / block / "sizing.toml", "rb") as handle:
-        return tomllib.load(handle)
+    return netlist.read_sizes(Path("blocks") / block)
 
 
 def dac_unit(sizes, name="dac_unit"):
@@ -22,14 +20,16 @@ def dac_unit(sizes, name="dac_unit"):
     grid = sky130a.placement_grid()
     cell = current_cell.draw_cell(design, grid, sizes)
 
-    # switch pair centred over the cascode
+    # switch pair centred over the cascode, with a tap strip between them
+    # because the cascode would otherwise lie over 15 um from any tap
     cascode_out = cell["out"][1]
-    probe = Design(name="probe", libname="javor")
-    width = switch_pair.draw_pair(probe, sky130a.placement_grid(), sizes["switch"])["com"][1]
-    pair_width = probe.bbox[1][0] - probe.bbox[0][0]
+    pair_width = switch_pair.width(sizes["switch"])
     centre = (cascode_out[0][0] + cascode_out[1][0]) // 2
-    origin = (sky130a.snap(centre - pair_width / 2), sky130a.snap(cell["top"] + current_cell.ROW_GAP))
+    gap = current_cell.TAP_ROW_GAP
+    origin = (sky130a.snap(centre - pair_width / 2), sky130a.snap(cell["top"] + gap))
     pair = switch_pair.draw_pair(design, grid, sizes["switch"], origin=origin)
+    strip_y = sky130a.snap(cell["top"] + gap / 2)
+    cell["strips"].append(current_cell.tap_strip(design, cell["left"], cell["right"], strip_y))
 
     # cascode drain up to the shared source of the switches
     (cx0, cy0), (cx1, cy1) = pair["com"][1]
@@ -52,27 +52,26 @@ CELLS = {
 }
 
 
-def _leaf_specs(sizes):
+def _leaves(sizes):
     return switch_pair.leaves(sizes["switch"]) + current_cell.leaves(sizes)
 
 
-def _write(name, build):
+def _write(name):
     sizes = read_sizes()
-    return str(magic.write_layout(CELLS[name](sizes), name, build=build))
+    return str(magic.write_layout(CELLS[name](sizes), name))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m javor.build")
     parser.add_argument("block", choices=["dac"])
-    parser.add_argument("--build", default="build")
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("cells", nargs="*", default=list(CELLS))
     args = parser.parse_args(argv)
 
     sizes = read_sizes(args.block)
-    _leaf_specs(sizes)
+    _leaves(sizes)
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        for path in pool.map(_write, args.cells, [args.build] * len(args.cells)):
+        for path in pool.map(_write, args.cells):
             print(path)
     return 0
 

@@ -31,6 +31,20 @@ def test_routing_grid_tracks_follow_the_pitch():
     assert grid.hgrid.range[1] - grid.hgrid.range[0] == sky130a.PITCH["met2"]
 
 
+def test_route_on_a_grid_puts_a_via_at_each_corner():
+    from laygo2.object.database import Design
+    from laygo2.object.physical import Rect, VirtualInstance
+
+    for name, grid in sky130a.routing_grids().items():
+        design = Design(name=name, libname="javor")
+        route = design.route(grid=grid, mn=[[0, 0], [0, 3], [4, 3]], via_tag=[False, True, True])
+        rects = [item for item in route if isinstance(item, Rect)]
+        vias = [item for item in route if isinstance(item, VirtualInstance)]
+        assert [rect.layer[0] for rect in rects] == [grid.vlayer[0][0], grid.hlayer[0][0]]
+        assert [via.xy.tolist() for via in vias] == [[0, 3 * grid.hgrid.range[1]],
+                                                    [4 * grid.vgrid.range[1], 3 * grid.hgrid.range[1]]]
+
+
 def test_wrong_kit_name_fails_clearly():
     with pytest.raises(ValueError, match="nokit"):
         sky130a.kit_root("nokit")

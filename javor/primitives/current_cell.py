@@ -19,6 +19,8 @@ TAP_CONTACT_INSET = 500
 
 def devices(sizes):
     source, degeneration, cascode = sizes["source"], sizes["degeneration"], sizes["cascode"]
+    if source.get("nf", 1) != 1:
+        raise ValueError("the current cell's columns are drawn for one-finger source segments")
     return {
         "source": leaf(source["device"], w=source["w"], l=source["l"], nf=1),
         "degeneration": leaf(degeneration["device"], w=degeneration["w"], l=degeneration["l"], nx=1),
@@ -68,12 +70,7 @@ def draw_cell(design, grid, sizes, origin=(0, 0), prefix="cc"):
 
     # tap strip between the rows
     strip_y = y0 + resistor_height + TAP_ROW_GAP // 2
-    strip_left, strip_right = resistors[0].bbox[0][0], sources[-1].bbox[1][0]
-    strip = [[strip_left, strip_y - TAP_HEIGHT // 2], [strip_right, strip_y + TAP_HEIGHT // 2]]
-    draw.rect(design, "psubdiff", strip)
-    draw.rect(design, "li1", [[strip_left, strip_y - 85], [strip_right, strip_y + 85]])
-    draw.rect(design, "psc", [[strip_left + TAP_CONTACT_INSET, strip_y - 85],
-                              [strip_right - TAP_CONTACT_INSET, strip_y + 85]])
+    strip = tap_strip(design, resistors[0].bbox[0][0], sources[-1].bbox[1][0], strip_y)
 
     # resistor bottoms: one met1 bar, the vss rail
     bottoms = [draw.terminal(instance, resistor, "A0")[0] for instance in resistors]
@@ -128,20 +125,30 @@ def draw_cell(design, grid, sizes, origin=(0, 0), prefix="cc"):
     vcas = draw.rect(design, "met1", [[gate_boxes[0][0][0], gate_boxes[0][0][1]],
                                       [gate_boxes[-1][1][0], gate_boxes[-1][1][1]]])
     return {"out": ("met2", out), "vb": ("met1", vb), "vcas": ("met1", vcas), "vss": ("met1", rail),
-            "strip": strip, "top": cascode_instance.bbox[1][1]}
+            "strips": [strip], "left": array_left, "right": array_right, "top": cascode_instance.bbox[1][1]}
+
+
+def tap_strip(design, x0, x1, y):
+    """A horizontal P+ tap strip centred on y, contacted to li1 only."""
+    strip = [[x0, y - TAP_HEIGHT // 2], [x1, y + TAP_HEIGHT // 2]]
+    draw.rect(design, "psubdiff", strip)
+    draw.rect(design, "li1", [[x0, y - 85], [x1, y + 85]])
+    draw.rect(design, "psc", [[x0 + TAP_CONTACT_INSET, y - 85], [x1 - TAP_CONTACT_INSET, y + 85]])
+    return strip
 
 
 def tie_to_ring(design, anchors, ring):
-    """Join the resistor rail (met1) and the tap strip (tap and li1) to the ring on both sides."""
+    """Join the resistor rail (met1) and the tap strips (tap and li1) to the ring on both sides."""
     (gx0, _), (gx1, _) = ring
     inner = guard_ring.MET1_OFFSET + guard_ring.MET1_WIDTH
     (rx0, ry0), (rx1, ry1) = anchors["vss"][1]
     draw.rect(design, "met1", [[gx0 + inner - 100, ry0], [rx0 + 100, ry1]])
     draw.rect(design, "met1", [[rx1 - 100, ry0], [gx1 - inner + 100, ry1]])
-    (sx0, sy0), (sx1, sy1) = anchors["strip"]
-    middle = (sy0 + sy1) // 2
-    draw.rect(design, "psubdiff", [[gx0, sy0], [gx1, sy1]])
-    draw.rect(design, "li1", [[gx0 + guard_ring.LI_OFFSET, middle - 85], [gx1 - guard_ring.LI_OFFSET, middle + 85]])
+    for (_, sy0), (_, sy1) in anchors["strips"]:
+        middle = (sy0 + sy1) // 2
+        draw.rect(design, "psubdiff", [[gx0, sy0], [gx1, sy1]])
+        draw.rect(design, "li1", [[gx0 + guard_ring.LI_OFFSET, middle - 85],
+                                  [gx1 - guard_ring.LI_OFFSET, middle + 85]])
 
 
 def cell(sizes, name="current_cell"):

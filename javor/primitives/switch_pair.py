@@ -9,7 +9,15 @@ GAP = 600
 
 
 def leaves(size):
+    # below l = 0.26 um the generator alternates gate contacts between fingers
+    if size.get("nf", 1) != 1:
+        raise ValueError("the switch pair is drawn with one-finger switches")
     return [leaf(size["device"], w=size["w"], l=size["l"], nf=1)]
+
+
+def width(size):
+    device = leaves(size)[0]
+    return 2 * device.bbox[1][0] + GAP
 
 
 def draw_pair(design, grid, size, origin=(0, 0), prefix="sw"):
@@ -18,8 +26,8 @@ def draw_pair(design, grid, size, origin=(0, 0), prefix="sw"):
     Returns the nets' anchors: com and the outputs as M2 straps, the gates as
     met1 bars, each as {"net": (layer, box)}.
     """
-    device = leaf(size["device"], w=size["w"], l=size["l"], nf=1)
-    (_, _), (width, height) = device.bbox
+    device = leaves(size)[0]
+    width = device.bbox[1][0]
     x0, y0 = origin
     left = draw.place(design, grid, device, f"{prefix}_plus", (x0, y0))
     right = draw.place(design, grid, device, f"{prefix}_minus", (x0 + width + GAP, y0), mirror=True)

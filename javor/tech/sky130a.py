@@ -142,3 +142,12 @@ def kit_root(kit=KIT):
     if kit != KIT or not os.path.isdir(path):
         raise ValueError(f"unknown kit {kit!r}: javor draws for {KIT} under PDK_ROOT ({root})")
     return path
+
+
+def routing_grids():
+    """The library's routing grids: li1 under met1, met1 under met2, met3 over met2."""
+    return {
+        "li1_met1": routing_grid("li1", "met1", "mcon", via_along=("y", "x")),
+        "met1_met2": routing_grid("met1", "met2", "via1", via_along=("y", "x")),
+        "met3_met2": routing_grid("met3", "met2", "via2", via_along=("x", "y")),
+    }

@@ -1,0 +1,12 @@
+rout method with the pin current vector missing
+
+vout outp 0 0.9
+rload outp 0 1meg
+
+.control
+dc vout 0.6 1.2 0.1
+let rout_v = v(outp)
+.include ../../../blocks/dac/benches/rout.inc
+print rout_kohm
+.endc
+.end

@@ -1,0 +1,66 @@
+import numpy as np
+import pytest
+from laygo2.object.physical import Instance, Pin
+
+from javor import build, magic
+from javor.primitives import current_cell, switch_pair
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return build.read_sizes("dac")
+
+
+def labels(design):
+    return sorted(item.netname for item in design.elements.values() if isinstance(item, Pin))
+
+
+def instances(design, prefix):
+    return [item for name, item in design.elements.items() if isinstance(item, Instance) and name.startswith(prefix)]
+
+
+def test_switch_pair_is_mirrored_and_labels_its_ports(sizes):
+    design = switch_pair.cell(sizes["switch"])
+    assert labels(design) == ["com", "outn", "outp", "swn", "swp", "vss"]
+    plus, minus = instances(design, "sw_plus") + instances(design, "sw_minus")
+    assert (plus.transform, minus.transform) == ("R0", "MY")
+    assert plus.bbox[1][0] + switch_pair.GAP == minus.bbox[0][0]
+
+
+def test_current_cell_has_ten_segments_each_over_its_resistor(sizes):
+    design = current_cell.cell(sizes)
+    assert labels(design) == ["out", "vb", "vcas", "vss"]
+    parts = current_cell.devices(sizes)
+    sources = sorted(instances(design, "ccm"), key=lambda item: item.xy[0])
+    resistors = sorted(instances(design, "ccr"), key=lambda item: item.xy[0])
+    assert len(sources) == len(resistors) == sizes["segments"] == 10
+    for source, resistor in zip(sources, resistors):
+        stripe = np.asarray(parts["source"].terminals["S0"][0]) + source.xy
+        contact = np.asarray(parts["degeneration"].terminals["B0"][0]) + resistor.xy
+        stripe_x = stripe[:, 0].mean()
+        assert contact[0][0] < stripe_x < contact[1][0]
+        assert contact[1][1] < stripe[0][1]
+
+
+def test_dac_unit_labels_exactly_its_ports(sizes):
+    design = build.dac_unit(sizes)
+    assert labels(design) == sorted(["vb", "vcas", "swp", "swn", "outp", "outn", "vss"])
+
+
+def test_export_without_magic_fails_clearly(sizes, monkeypatch, tmp_path):
+    design = switch_pair.cell(sizes["switch"])
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(magic.MagicError, match="magic is not on PATH"):
+        magic.write_layout(design, "switch_pair", build=tmp_path / "build")
+
+
+@pytest.mark.parametrize("status, message", [(0, "wrote no GDS"), (3, "exited with 3")])
+def test_export_with_a_failing_magic_fails_clearly(sizes, monkeypatch, tmp_path, status, message):
+    design = switch_pair.cell(sizes["switch"])
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "magic").write_text(f"#!/bin/sh\nexit {status}\n")
+    (fake / "magic").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:/usr/bin:/bin")
+    with pytest.raises(magic.MagicError, match=message):
+        magic.write_layout(design, "switch_pair", build=tmp_path / "build")
