@@ -3,7 +3,31 @@ Testbenches
 
 Every testbench is a plain ngspice deck with a title line under ``blocks/BLOCK/benches/``. signoff runs it on the extracted netlist of the block at each corner of the locked specification, and judges each figure the deck prints. Each measurement (settling, crossing, spread, averaging) lives in an include file that a test deck also runs on piecewise-linear waveforms with known answers.
 
-None of these testbenches is built yet. The DAC testbenches come with build step 3 of the architecture (Build order), and the bandgap testbenches with build step 6.
+Only the unit-cell testbench is built. The DAC testbenches come with build step 3 of the architecture (Build order), and the bandgap testbenches with build step 6.
+
+DAC unit cell
+-------------
+
+``blocks/dac/benches/unit.sp`` holds ``dac_unit`` with its switch gates static (swp at vdd, swn at 0), both outputs driven at the pins, and a bias stand-in: an ideal 10 uA into a replica of one source segment on one degeneration segment under a cascode of a tenth of the unit's width, whose drain is vb. vcas is an ideal source 0.33 V above vb, in place of the bias block's second replica branch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Figure
+     - Method
+     - Row (stretch, every corner)
+   * - ``unit_ua``
+     - current into outp, outp and outn at 0.9 V
+     - ``unit_current``, 98 to 102 uA
+   * - ``rout_kohm``
+     - outp stepped from 0.6 to 1.2 V in 0.1 V steps, least dV/dI between adjacent steps (``rout.inc``), reltol 1e-5
+     - ``unit_rout``, at least 1000 kOhm
+   * - ``unit_margin_mv``
+     - Vds of the source above the replica source's Vdsat, outp at 0.6 V
+     - ``unit_source_margin``, at least 50 mV
+
+The rout method is tested on decks under ``tests/cases/benches/``: an ideal 1 MOhm resistor reads 1000 kOhm, as the hand calculation gives (0.1 V over 100 nA), 990 kOhm reads below the bound, the least step is found at either end of the sweep, and a missing or short current vector ends the run with an error.
 
 DAC
 ---

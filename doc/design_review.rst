@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture and the locked specification of javor were read for faults before design work began. Each row below gives a failing case, its severity, the fix and the test or run that covers it. Rows 1 to 8 come from that first reading, rows 9 and 10 from a second reading of the same documents, and row 11 records a limit of the locked rows. No limit was eased for any of them.
+The architecture and the locked specification of javor were read for faults before design work began. Each row below gives a failing case, its severity, the fix and the test or run that covers it. Rows 1 to 8 come from that first reading, rows 9 and 10 from a second reading of the same documents, row 11 records a limit of the locked rows, and rows 12 to 17 were found while the unit cell was built and signed off. No limit was eased for any of them.
 
 Where the test or run comes with a later build step (architecture, Build order), the row names that step, and the run has not been made yet.
 
@@ -69,6 +69,36 @@ Where the test or run comes with a later build step (architecture, Build order),
      - none, a limit of the locked rows
      - None. The 20 kOhm rows bound the output resistance of the whole DAC, which sets the second-order distortion of the loop (above 10 kOhm for a tone under -80 dBc, after "A Wide-Tuning-Range Sigma-Delta-Based Direct RF-to-Digital Receiver", Section III-C), and not the work of each cascode. The cascode is held by ``rout_cascode_unit1`` to ``rout_cascode_unit3``.
      - Faults ``cascode_short`` on ``rout_cascode_unit1`` and ``cascode_short_mismatch`` on ``mismatch_unit1``. Build step 3, not run yet.
+   * - 12
+     - The middle of the ten-column source row and the cascode lie more than 15 um from the cell's P+ ring, so Magic's full rules report LU.2 (N-diffusion to P-tap distance) in ``current_cell`` and ``dac_unit``.
+     - blocks sign-off
+     - A P+ tap strip, contacted to li1 and joined to the ring, runs between the resistors and the source row, and a second one between the cascode and the switch pair in ``dac_unit``. The strips carry no met1, so the resistor-to-source wires cross them.
+     - ``signoff run signoff/dac.toml``, drc on all three cells.
+   * - 13
+     - Below l = 0.26 um Magic's nfet generator alternates the gate contacts of a multi-finger device between bottom and top, whatever contact placement is asked for. A two-finger switch then has its two gates on opposite sides.
+     - degrades the layout
+     - The switches are drawn with one finger, and the generators refuse another finger count for the switch and the source segment.
+     - ``tests/test_primitives.py``, and lvs on ``switch_pair`` and ``dac_unit``.
+   * - 14
+     - Magic drops the res_high_po device from a leaf's extraction when ``extract`` runs straight after ``gds write``, so the leaf has no terminals.
+     - breaks the flow
+     - The leaf script extracts before it writes the GDS, and a leaf whose extraction has no device line raises an error.
+     - ``tests/test_leaf.py`` (an extraction without a device line fails).
+   * - 15
+     - With a 4 um switch the drop across the switch at ss_hot is 63 mV against the 0.02 V line of the headroom budget.
+     - degrades margin
+     - The switch is 12 um wide, which drops 21 mV at ss_hot.
+     - Testbench ``unit`` (``switch_mv``), schematic run at ss_hot.
+   * - 16
+     - At ss_hot the headroom stack of the unit is 0.535 V against the 0.46 V design target. Both Vdsat lines exceed their budget at 125 C, because the budget left out the fall of mobility with temperature. The stack is still inside the 0.60 V limit, and the source keeps 62 mV of margin.
+     - degrades margin
+     - None yet. Schematic runs put a 16 um source and four 20 um cascode fingers near the target, which the sizing script of build step 2 must weigh against matching and settling.
+     - Row ``unit_source_margin`` at every corner, and ``doc/sizing.rst``.
+   * - 17
+     - signoff fails a pending row under which nothing fails. A stretch row never fails, and a fault row fails only once a ``[[fault]]`` exists, so the rows ``loop_sndr_nrz``, ``loop_sndr_rz`` and the four DAC faults cannot stay open while they are not built.
+     - breaks the flow
+     - Those six rows stay in ``signoff/pending`` with reasons that start with ``tool:`` and say that they are not built yet.
+     - ``signoff run signoff/dac.toml``, which prints them as notes.
 
 Open questions
 --------------

@@ -3,6 +3,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import gdstk
 import laygo2
 import laygo2.interface.magic
 
@@ -82,6 +83,12 @@ def write_layout(design, cell, build="build", leaf_folder=None, steps=None):
     gds = gds_folder / f"{cell}.gds"
     if not gds.is_file():
         raise MagicError(f"Magic wrote no GDS for {cell}; see {work / 'magic.log'}")
+
+    # Magic names the GDS top cell after the path it saved, so a path slipped
+    # into a save command would rename the cell and fail LVS far from here
+    tops = [top.name for top in gdstk.read_gds(str(gds)).top_level()]
+    if tops != [cell]:
+        raise MagicError(f"the GDS of {cell} has top cells {tops}, not [{cell!r}]")
 
     report = build / "report"
     report.mkdir(parents=True, exist_ok=True)

@@ -64,3 +64,18 @@ def test_export_with_a_failing_magic_fails_clearly(sizes, monkeypatch, tmp_path,
     monkeypatch.setenv("PATH", f"{fake}:/usr/bin:/bin")
     with pytest.raises(magic.MagicError, match=message):
         magic.write_layout(design, "switch_pair", build=tmp_path / "build")
+
+
+def test_export_refuses_a_gds_whose_top_cell_is_misnamed(sizes, monkeypatch, tmp_path):
+    import sys
+
+    design = switch_pair.cell(sizes["switch"])
+    gds = tmp_path / "build" / "gds" / "switch_pair.gds"
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    writer = f"import gdstk; library = gdstk.Library(); library.new_cell('/tmp/mag/switch_pair'); library.write_gds('{gds}')"
+    (fake / "magic").write_text(f"#!/bin/sh\n{sys.executable} -c \"{writer}\"\n")
+    (fake / "magic").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:/usr/bin:/bin")
+    with pytest.raises(magic.MagicError, match="top cells"):
+        magic.write_layout(design, "switch_pair", build=tmp_path / "build")
