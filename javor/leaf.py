@@ -103,21 +103,9 @@ class Leaf:
     def magic_cell(self):
         return "leaf_" + self.name
 
-    @property
-    def mag(self):
-        return self.folder / f"{self.magic_cell}.mag"
-
-    @property
-    def gds(self):
-        return self.folder / f"{self.magic_cell}.gds"
-
-    @property
-    def ext(self):
-        return self.folder / f"{self.magic_cell}.ext"
-
-    @property
-    def json(self):
-        return self.folder / f"{self.magic_cell}.json"
+    def path(self, suffix):
+        """One of the leaf's files in build/leaf: .mag, .gds, .ext or .json."""
+        return self.folder / f"{self.magic_cell}{suffix}"
 
     def template(self):
         pins = {}
@@ -272,7 +260,7 @@ def _load(spec, folder, fingerprint):
         return None
     result = Leaf(record["name"], record["device"], record["kit"], record["parameters"],
                   record["bbox"], record["terminals"], record["nodes"], folder)
-    if not (result.mag.is_file() and result.gds.is_file()):
+    if not (result.path(".mag").is_file() and result.path(".gds").is_file()):
         return None
     return result
 
