@@ -4,7 +4,6 @@ import json
 import os
 import shlex
 import shutil
-import subprocess
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -15,6 +14,9 @@ import numpy as np
 from laygo2.object.physical import Pin
 from laygo2.object.template import NativeInstanceTemplate
 
+from javor import magic
+from javor.tech import sky130a
+
 __all__ = ["Leaf", "LeafError", "leaf", "leaves"]
 
 
@@ -24,24 +26,13 @@ class LeafError(RuntimeError):
 
 SCRIPT = Path(__file__).parent / "tcl" / "leaf.tcl"
 KITS = ("sky130A",)
-GRID = 5
-MAGIC_UNIT = 5
-MAGIC_TIMEOUT = 600
+GRID = sky130a.MANUFACTURING_GRID
+MAGIC_UNIT = round(1 / sky130a.MAGIC_SCALE)
 PROBE_REACH = 95
 
-MOS_DEVICES = {
-    "nfet_01v8": "sky130_fd_pr__nfet_01v8",
-    "pfet_01v8": "sky130_fd_pr__pfet_01v8",
-    "pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt",
-}
+MOS_DEVICES = sky130a.MOS_MODELS
 RESISTOR_DEVICES = {
-    "res_high_po": {
-        0.35: "sky130_fd_pr__res_high_po_0p35",
-        0.69: "sky130_fd_pr__res_high_po_0p69",
-        1.41: "sky130_fd_pr__res_high_po_1p41",
-        2.85: "sky130_fd_pr__res_high_po_2p85",
-        5.73: "sky130_fd_pr__res_high_po_5p73",
-    },
+    "res_high_po": {width: sky130a.model("res_high_po", width) for width in sky130a.RESISTOR_WIDTHS["res_high_po"]},
 }
 
 # The primitives draw their own P+ ring, so the generator's ring is off.
@@ -224,13 +215,10 @@ def _spec(device, w, l, nf, nx, kit, options):
 # cache
 
 def _rcfile(spec):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise LeafError(f"leaf {spec.name}: PDK_ROOT is not set, cannot find kit {spec.kit}")
-    rcfile = Path(root) / spec.kit / "libs.tech" / "magic" / f"{spec.kit}.magicrc"
-    if not rcfile.is_file():
-        raise LeafError(f"leaf {spec.name}: kit {spec.kit} has no Magic setup at {rcfile}")
-    return rcfile
+    try:
+        return magic.rcfile(spec.kit)
+    except (ValueError, magic.MagicError) as error:
+        raise LeafError(f"leaf {spec.name}: {error}") from None
 
 
 @functools.lru_cache(maxsize=None)
@@ -276,13 +264,13 @@ def _make(spec, folder):
     work = Path(tempfile.mkdtemp(prefix=fingerprint[:12] + "_", dir=folder / "work"))
     cell = "leaf_" + spec.name
     tcl_parameters = " ".join(f"{key} {value}" for key, value in spec.parameters.items())
-    (work / "run.tcl").write_text(
+    script = (
         f"set leaf_generator {spec.generator}\n"
         f"set leaf_parameters {{{tcl_parameters}}}\n"
         f"set leaf_cell {cell}\n"
-        f"source {{{SCRIPT}}}\n"
+        f"source {{{SCRIPT}}}"
     )
-    _run_magic(spec.name, rcfile, work)
+    _run_magic(spec, script, work)
 
     extraction = work / f"{cell}.ext"
     if not extraction.is_file():
@@ -309,27 +297,15 @@ def _make(spec, folder):
 
 # Magic run
 
-def _run_magic(name, rcfile, work):
-    magic = shutil.which("magic")
-    if magic is None:
-        raise LeafError(f"leaf {name}: magic is not on PATH, cannot run the device generator")
-    log = work / "magic.log"
-    command = [magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), "run.tcl"]
+def _run_magic(spec, script, work):
     try:
-        with open(log, "w") as stream:
-            completed = subprocess.run(command, cwd=work, stdin=subprocess.DEVNULL,
-                                       stdout=stream, stderr=subprocess.STDOUT,
-                                       timeout=MAGIC_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise LeafError(f"leaf {name}: Magic ran over {MAGIC_TIMEOUT} s (log {log})") from None
-    except OSError as error:
-        raise LeafError(f"leaf {name}: cannot start Magic: {error}") from None
-    if completed.returncode != 0:
-        text = log.read_text(errors="replace")
-        reasons = [line[len("leaf error: "):] for line in text.splitlines()
-                   if line.startswith("leaf error: ")]
-        cause = f": {reasons[-1]}" if reasons else ""
-        raise LeafError(f"leaf {name}: Magic exited with code {completed.returncode}{cause} (log {log})")
+        magic.run(script, work, kit=spec.kit)
+    except magic.MagicError as error:
+        log = work / "magic.log"
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        reasons = [line[len("leaf error: "):] for line in text.splitlines() if line.startswith("leaf error: ")]
+        cause = f" ({reasons[-1]})" if reasons else ""
+        raise LeafError(f"leaf {spec.name}: {error}{cause}") from None
 
 
 # extraction file

@@ -37,10 +37,12 @@ def run(script, folder, log_name="magic.log", timeout=600, kit=sky130a.KIT):
                                 stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired as error:
         raise MagicError(f"Magic timed out after {timeout} s on {script_path}") from error
+    except OSError as error:
+        raise MagicError(f"cannot start Magic: {error}") from error
     output = result.stdout + result.stderr
     (folder / log_name).write_text(output)
     if result.returncode != 0:
-        raise MagicError(f"Magic exited with {result.returncode} on {script_path}; see {folder / log_name}")
+        raise MagicError(f"Magic exited with code {result.returncode} on {script_path}; see {folder / log_name}")
     return output
 
 

@@ -5,19 +5,12 @@ from pathlib import Path
 
 import jinja2
 
+from javor.tech import sky130a
+
 __all__ = ["NetlistError", "device_model", "render", "render_block", "read_sizes"]
 
 TEMPLATE_SUFFIX = ".spice.j2"
 
-MOS_MODELS = {
-    "nfet_01v8": "sky130_fd_pr__nfet_01v8",
-    "pfet_01v8": "sky130_fd_pr__pfet_01v8",
-    "pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt",
-}
-RESISTOR_WIDTHS = {
-    "res_high_po": (0.35, 0.69, 1.41, 2.85, 5.73),
-    "res_xhigh_po": (0.35, 0.69, 1.41, 2.85, 5.73),
-}
 
 
 class NetlistError(RuntimeError):
@@ -32,15 +25,10 @@ def read_sizes(block):
 
 def device_model(device, w):
     """The kit's model name for a sizing section's device."""
-    if device in MOS_MODELS:
-        return MOS_MODELS[device]
-    if device in RESISTOR_WIDTHS:
-        # the width is part of the model name, so only the generator's fixed widths exist
-        width = next((fixed for fixed in RESISTOR_WIDTHS[device] if abs(fixed - w) < 1e-6), None)
-        if width is None:
-            raise NetlistError(f"{device} comes in widths {RESISTOR_WIDTHS[device]} um, not {w}")
-        return f"sky130_fd_pr__{device}_{width:.2f}".replace(".", "p")
-    raise NetlistError(f"unknown device {device!r}")
+    try:
+        return sky130a.model(device, w)
+    except ValueError as error:
+        raise NetlistError(str(error)) from None
 
 
 def _number(value):

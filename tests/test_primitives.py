@@ -54,7 +54,7 @@ def test_export_without_magic_fails_clearly(sizes, monkeypatch, tmp_path):
         magic.write_layout(design, "switch_pair", build=tmp_path / "build")
 
 
-@pytest.mark.parametrize("status, message", [(0, "wrote no GDS"), (3, "exited with 3")])
+@pytest.mark.parametrize("status, message", [(0, "wrote no GDS"), (3, "exited with code 3")])
 def test_export_with_a_failing_magic_fails_clearly(sizes, monkeypatch, tmp_path, status, message):
     design = switch_pair.cell(sizes["switch"])
     fake = tmp_path / "bin"

@@ -20,6 +20,30 @@ LAYERS = {
     "nwell": "nwell",
 }
 
+# kit models of the leaf devices; a poly resistor's width is part of its model name
+MOS_MODELS = {
+    "nfet_01v8": "sky130_fd_pr__nfet_01v8",
+    "pfet_01v8": "sky130_fd_pr__pfet_01v8",
+    "pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt",
+}
+RESISTOR_WIDTHS = {
+    "res_high_po": (0.35, 0.69, 1.41, 2.85, 5.73),
+    "res_xhigh_po": (0.35, 0.69, 1.41, 2.85, 5.73),
+}
+
+
+def model(device, w=None):
+    """The kit's model (and Magic generator) name of a device; w in um picks a resistor's model."""
+    if device in MOS_MODELS:
+        return MOS_MODELS[device]
+    if device in RESISTOR_WIDTHS:
+        width = next((fixed for fixed in RESISTOR_WIDTHS[device] if w is not None and abs(fixed - w) < 1e-6), None)
+        if width is None:
+            raise ValueError(f"{device} comes in widths {RESISTOR_WIDTHS[device]} um, not {w}")
+        return f"sky130_fd_pr__{device}_{width:.2f}".replace(".", "p")
+    raise ValueError(f"unknown device {device!r}")
+
+
 # widths and spacings in nm (periphery rules of the sky130 PDK)
 WIRE = {
     "li1": {"width": 170, "space": 170},
