@@ -24,7 +24,11 @@ def dac_unit(sizes, name="dac_unit"):
     # because the cascode would otherwise lie over 15 um from any tap
     cascode_out = cell["out"][1]
     pair_width = switch_pair.width(sizes["switch"])
-    centre = (cascode_out[0][0] + cascode_out[1][0]) // 2
+    middle = (cascode_out[0][0] + cascode_out[1][0]) // 2
+
+    # The pair sits over the cascode drain nearest the middle, so the riser to
+    # com lands on that drain's via and not in a gap beside it.
+    centre = min(cell["drains"], key=lambda x: abs(x - middle))
     gap = current_cell.TAP_ROW_GAP
     origin = (sky130a.snap(centre - pair_width / 2), sky130a.snap(cell["top"] + gap))
     pair = switch_pair.draw_pair(design, grid, sizes["switch"], origin=origin)

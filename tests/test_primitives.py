@@ -1,9 +1,11 @@
 import numpy as np
 import pytest
+from laygo2.object.database import Design
 from laygo2.object.physical import Instance, Pin
 
 from javor import build, magic
 from javor.primitives import current_cell, switch_pair
+from javor.tech import sky130a
 
 
 @pytest.fixture(scope="module")
@@ -40,6 +42,13 @@ def test_current_cell_has_ten_segments_each_over_its_resistor(sizes):
         stripe_x = stripe[:, 0].mean()
         assert contact[0][0] < stripe_x < contact[1][0]
         assert contact[1][1] < stripe[0][1]
+
+
+def test_footprint_matches_the_drawn_current_cell(sizes):
+    design = Design(name="footprint", libname="javor")
+    current_cell.draw_cell(design, sky130a.placement_grid(), sizes)
+    (x0, y0), (x1, y1) = design.bbox
+    assert current_cell.footprint(sizes) == (x1 - x0, y1 - y0)
 
 
 def test_dac_unit_labels_exactly_its_ports(sizes):

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 from laygo2.object.database import Design
 
@@ -32,6 +34,42 @@ def leaves(sizes):
     return list(devices(sizes).values())
 
 
+def placement(parts, segments):
+    """Lower-left corners of the resistors, the sources and the cascode, from the cell's origin."""
+    source, resistor, cascode = parts["source"], parts["degeneration"], parts["cascode"]
+    source_width, source_height = source.bbox[1]
+    resistor_width, resistor_height = resistor.bbox[1]
+    pitch = sky130a.snap(max(source_width, resistor_width) + COLUMN_GAP)
+
+    # resistor centred under the segment's source stripe
+    stripe_x = draw.centre(source.terminals["S0"][0])[0]
+    resistor_shift = sky130a.snap(stripe_x - resistor_width / 2)
+    left_pad = max(0, -resistor_shift)
+
+    columns = [left_pad + index * pitch for index in range(segments)]
+    source_y = resistor_height + TAP_ROW_GAP
+    array_left, array_right = columns[0], columns[-1] + source_width
+    return {
+        "resistors": [(column + resistor_shift, 0) for column in columns],
+        "sources": [(column, source_y) for column in columns],
+        "cascode": (sky130a.snap((array_left + array_right - cascode.bbox[1][0]) / 2),
+                    source_y + source_height + ROW_GAP),
+    }
+
+
+def footprint(sizes):
+    """Width and height in nm of the current cell's devices, before the guard ring is drawn round them."""
+    parts = devices(sizes)
+    corners = placement(parts, sizes["segments"])
+    placed = [(parts["degeneration"], xy) for xy in corners["resistors"]]
+    placed += [(parts["source"], xy) for xy in corners["sources"]]
+    placed.append((parts["cascode"], corners["cascode"]))
+    lower = np.min([xy for _, xy in placed], axis=0)
+    upper = np.max([np.add(xy, part.bbox[1]) for part, xy in placed], axis=0)
+    width, height = upper - lower
+    return int(width), int(height)
+
+
 def draw_cell(design, grid, sizes, origin=(0, 0), prefix="cc"):
     """Ten degenerated source segments under one cascode.
 
@@ -43,23 +81,14 @@ def draw_cell(design, grid, sizes, origin=(0, 0), prefix="cc"):
     source, resistor, cascode = parts["source"], parts["degeneration"], parts["cascode"]
     segments = sizes["segments"]
     x0, y0 = origin
-
-    source_width = source.bbox[1][0]
-    resistor_width, resistor_height = resistor.bbox[1]
-    pitch = sky130a.snap(max(source_width, resistor_width) + COLUMN_GAP)
-
-    # resistor centred under the segment's source stripe
-    stripe_x = draw.centre(source.terminals["S0"][0])[0]
-    resistor_shift = stripe_x - resistor_width // 2
-    left_pad = max(0, -resistor_shift)
+    corners = placement(parts, segments)
+    resistor_height = resistor.bbox[1][1]
 
     resistors, sources = [], []
     for index in range(segments):
-        column = x0 + left_pad + index * pitch
-        resistors.append(draw.place(design, grid, resistor, f"{prefix}r{index}",
-                                    (column + resistor_shift, y0)))
-        sources.append(draw.place(design, grid, source, f"{prefix}m{index}",
-                                  (column, y0 + resistor_height + TAP_ROW_GAP)))
+        (rx, ry), (sx, sy) = corners["resistors"][index], corners["sources"][index]
+        resistors.append(draw.place(design, grid, resistor, f"{prefix}r{index}", (x0 + rx, y0 + ry)))
+        sources.append(draw.place(design, grid, source, f"{prefix}m{index}", (x0 + sx, y0 + sy)))
 
     # resistor top to segment source
     for resistor_instance, source_instance in zip(resistors, sources):
@@ -93,39 +122,77 @@ def draw_cell(design, grid, sizes, origin=(0, 0), prefix="cc"):
     # cascode, centred over the array
     array_left = sources[0].bbox[0][0]
     array_right = sources[-1].bbox[1][0]
-    cascode_width = cascode.bbox[1][0]
-    cascode_y = sources[0].bbox[1][1] + ROW_GAP
-    cascode_x = sky130a.snap((array_left + array_right - cascode_width) / 2)
-    cascode_instance = draw.place(design, grid, cascode, f"{prefix}c", (cascode_x, cascode_y))
+    cascode_x, cascode_y = corners["cascode"]
+    cascode_instance = draw.place(design, grid, cascode, f"{prefix}c", (x0 + cascode_x, y0 + cascode_y))
 
     names = sorted(cascode.terminals)
     cascode_sources = [draw.terminal(cascode_instance, cascode, name)[0] for name in names if name.startswith("S")]
     cascode_drains = [draw.terminal(cascode_instance, cascode, name)[0] for name in names if name.startswith("D")]
     cascode_gates = [draw.terminal(cascode_instance, cascode, name)[0] for name in names if name.startswith("G")]
+
+    # The source and drain straps sit a quarter of the stripe from either end,
+    # off the met2 tracks, because snapping to a track can push a via's met1 out
+    # of a 1 um stripe and onto the gate contacts.
     bottom, top = cascode_sources[0][0][1], cascode_sources[0][1][1]
-    pitch2 = sky130a.PITCH["met2"]
-    source_y = draw.track(bottom + (top - bottom) // 4, pitch2)
-    drain_y = draw.track(bottom + 3 * (top - bottom) // 4, pitch2)
+    source_y = sky130a.snap(bottom + (top - bottom) / 4)
+    drain_y = sky130a.snap(top - (top - bottom) / 4)
 
     xs = sorted(draw.centre(box)[0] for box in cascode_sources)
     for x in xs:
         draw.via(design, "via1", x, source_y)
     draw.hwire(design, "met2", xs[0], xs[-1], source_y, width=200)
 
-    # cascode source down to cs, on M2 over the vb bar
+    # Cascode source down to cs on M2, jogging in the row gap onto the nearest
+    # segment drain, because a riser that lands beside a drain via leaves a
+    # met2 gap under the spacing rule.
     middle = xs[len(xs) // 2]
-    draw.vwire(design, "met2", middle, cs_y, source_y, width=300)
+    drop_x = min(drain_x, key=lambda x: abs(x - middle))
+    jog_y = sky130a.snap((sources[0].bbox[1][1] + cascode_instance.bbox[0][1]) / 2)
+    draw.vwire(design, "met2", middle, jog_y, source_y, width=300)
+    draw.hwire(design, "met2", middle, drop_x, jog_y, width=300)
+    draw.vwire(design, "met2", drop_x, cs_y, jog_y, width=300)
 
+    # with an odd finger count the last stripe is a drain
     xd = sorted(draw.centre(box)[0] for box in cascode_drains)
     for x in xd:
         draw.via(design, "via1", x, drain_y)
-    out = draw.hwire(design, "met2", xs[0], xs[-1], drain_y, width=200)
+    out = draw.hwire(design, "met2", min(xs + xd), max(xs + xd), drain_y, width=200)
 
-    gate_boxes = sorted(cascode_gates, key=lambda box: box[0][0])
-    vcas = draw.rect(design, "met1", [[gate_boxes[0][0][0], gate_boxes[0][0][1]],
-                                      [gate_boxes[-1][1][0], gate_boxes[-1][1][1]]])
+    vcas = cascode_gate(design, cascode_gates, xs[0])
     return {"out": ("met2", out), "vb": ("met1", vb), "vcas": ("met1", vcas), "vss": ("met1", rail),
-            "strips": [strip], "left": array_left, "right": array_right, "top": cascode_instance.bbox[1][1]}
+            "drains": xd, "strips": [strip], "left": array_left, "right": array_right,
+            "top": cascode_instance.bbox[1][1]}
+
+
+def cascode_gate(design, gates, first_source_x):
+    """The vcas bar over the cascode's gate contacts; returns its top row."""
+    rows = {}
+    for box in gates:
+        rows.setdefault(int(box[0][1]), []).append(box)
+    bars = []
+    for _, row in sorted(rows.items()):
+        (_, y0), (_, y1) = row[0]
+        bars.append([[min(box[0][0] for box in row), y0], [max(box[1][0] for box in row), y1]])
+
+    # Under 0.26 um of length the generator alternates the gate contacts between
+    # the top and the bottom of the fingers, so the two rows are joined on met1
+    # left of the device.
+    if len(bars) == 2:
+        pad_width = sky130a.via_pad("via1", "bottom", "y")[0]
+        join_x1 = first_source_x - pad_width // 2 - sky130a.WIRE["met1"]["space"]
+        join_x0 = join_x1 - (bars[0][1][1] - bars[0][0][1])
+        for bar in bars:
+            bar[0][0] = join_x0
+        draw.rect(design, "met1", [[join_x0, bars[0][0][1]], [join_x1, bars[1][1][1]]])
+
+    # a lone short gate contact is under met1's minimum area, so it grows upwards
+    (x0, y0), (x1, y1) = bars[-1]
+    grid = sky130a.MANUFACTURING_GRID
+    bars[-1][1][1] = max(y1, y0 + math.ceil(sky130a.WIRE["met1"]["area"] / (x1 - x0) / grid) * grid)
+
+    for bar in bars:
+        draw.rect(design, "met1", bar)
+    return bars[-1]
 
 
 def tap_strip(design, x0, x1, y):

@@ -47,9 +47,9 @@ def model(device, w=None):
 # widths and spacings in nm (periphery rules of the sky130 PDK)
 WIRE = {
     "li1": {"width": 170, "space": 170},
-    "met1": {"width": 140, "space": 140},
-    "met2": {"width": 140, "space": 140},
-    "met3": {"width": 300, "space": 300},
+    "met1": {"width": 140, "space": 140, "area": 83000},
+    "met2": {"width": 140, "space": 140, "area": 67600},
+    "met3": {"width": 300, "space": 300, "area": 240000},
 }
 
 # Magic paints a contact type over the cut plus its base enclosure, so each via
