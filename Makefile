@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists layouts signoff test clean
+.PHONY: all netlists layouts signoff test sizing clean
 
 all: netlists layouts
 
@@ -10,6 +10,10 @@ netlists:
 
 layouts:
 	$(PYTHON) -m javor.build dac --jobs $(JOBS)
+
+# sizing.toml is committed, so the sizing runs only when asked for (about 15 minutes on 8 cores)
+sizing:
+	$(PYTHON) blocks/dac/size.py --jobs $(JOBS)
 
 signoff: all
 	signoff run signoff/dac.toml

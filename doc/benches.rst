@@ -3,12 +3,24 @@ Testbenches
 
 Every testbench is a plain ngspice deck with a title line under ``blocks/BLOCK/benches/``. signoff runs it on the extracted netlist of the block at each corner of the locked specification, and judges each figure the deck prints. Each measurement (settling, crossing, spread, averaging) lives in an include file that a test deck also runs on piecewise-linear waveforms with known answers.
 
-Only the unit-cell testbench is built. The DAC testbenches come with build step 3 of the architecture (Build order), and the bandgap testbenches with build step 6.
+Only the unit-cell testbenches are built. The DAC testbenches come with build step 3 of the architecture (Build order), and the bandgap testbenches with build step 6.
 
 DAC unit cell
 -------------
 
-``blocks/dac/benches/unit.sp`` holds ``dac_unit`` with its switch gates static (swp at vdd, swn at 0), both outputs driven at the pins, and a bias stand-in: an ideal 10 uA into a replica of one source segment on one degeneration segment under a cascode of a tenth of the unit's width, whose drain is vb. vcas is an ideal source 0.33 V above vb, in place of the bias block's second replica branch.
+Bias stand-in
+~~~~~~~~~~~~~
+
+Both unit-cell testbenches bias ``dac_unit`` from ``dac_replica``, which ``make netlists`` renders from ``blocks/dac/dac_replica.spice.j2`` into ``build/netlist/dac_replica.spice`` with the sizes of ``blocks/dac/sizing.toml``. It contains one source segment on one degeneration segment under a single cascode of a tenth of the unit's total cascode width, with the cascode drain on vb. An ideal 10 uA from vdd into vb, which is one segment's current, therefore sets the unit to its full current, and the replica source sees the Vds of a unit segment. The testbenches hold no device sizes of their own.
+
+vcas is an ideal VCVS above vb, in place of the second replica branch of the bias block. Ideal elements are allowed only in testbenches. The offset spans the window that the bias block must deliver, which the ``[bias]`` section of ``sizing.toml`` gives as ``vcas_offset_min`` and ``vcas_offset_max``. The subcircuit parameter ``high`` selects the end, 0 (the default) for the low end and 1 for the high end.
+
+Unit testbench
+~~~~~~~~~~~~~~
+
+``blocks/dac/benches/unit.sp`` holds one ``dac_unit`` with outp and outn driven at 0.9 V by ideal sources. The operating point and the DC sweep take the DC values of the switch gates (swp at vdd, swn at 0), so the unit is steered to outp. The transient starts from the PWL values, with the unit on outn, and swp rises while swn falls, each over the full swing in 30 ps (100 to 130 ps, 50 % point at 115 ps). The transient runs to 1 ns with a maximum step of 1 ps, at reltol 1e-5 like the rest of the testbench.
+
+Every analysis runs at both ends of the vcas window (``alterparam dac_replica high=...`` and ``reset``). ``unit_ua`` is printed at each end, so both values are judged. The other rows take the worse end.
 
 .. list-table::
    :header-rows: 1
@@ -18,16 +30,52 @@ DAC unit cell
      - Method
      - Row (stretch, every corner)
    * - ``unit_ua``
-     - current into outp, outp and outn at 0.9 V
+     - current into outp, at each end of the window
      - ``unit_current``, 98 to 102 uA
    * - ``rout_kohm``
-     - outp stepped from 0.6 to 1.2 V in 0.1 V steps, least dV/dI between adjacent steps (``rout.inc``), reltol 1e-5
-     - ``unit_rout``, at least 1000 kOhm
+     - outp stepped from 0.6 to 1.2 V in 0.1 V steps, least dV/dI between adjacent steps (``rout.inc``), least of the two ends
+     - ``unit_rout``, at least 2000 kOhm
    * - ``unit_margin_mv``
-     - Vds of the source above the replica source's Vdsat, outp at 0.6 V
+     - Vds of the source above the replica source's Vdsat, outp at 0.6 V, least of the two ends
      - ``unit_source_margin``, at least 50 mV
+   * - ``settle_ps``
+     - settling of the outp current after the unit is steered from outn to outp (``settle.inc``), larger of the two ends
+     - ``unit_settle``, at most 120 ps
 
-The rout method is tested on decks under ``tests/cases/benches/``: an ideal 1 MOhm resistor reads 1000 kOhm, as the hand calculation gives (0.1 V over 100 nA), 990 kOhm reads below the bound, the least step is found at either end of the sweep, and a missing or short current vector ends the run with an error.
+The testbench also prints ``vcas_offset_mv`` and the headroom stack at outp = 0.6 V (``degeneration_mv``, ``source_mv``, ``cascode_mv``, ``switch_mv``) for each end, and ``cascode_margin_mv``, the cascode's Vds above the replica cascode's Vdsat, as the least of the two ends. The segment source nets have no names after extraction, so the replica's source node stands in for them, and both Vdsat values are the replica devices'.
+
+``settle_ps`` runs from the 50 % point of the gate edges to the last time the outp current lies outside its final value plus or minus 1 % of the step. The final value is the time-weighted mean over 0.8 to 1 ns, the step is taken from the first point of the transient, and the search runs to 1 ns. Note that the outp current includes the charge that the gate edges couple through the switches, which is part of what has to settle.
+
+Matching testbench
+~~~~~~~~~~~~~~~~~~
+
+``blocks/dac/benches/units.sp`` holds three ``dac_unit`` on one ``dac_replica`` with vcas at the low end of the window. Every unit is steered to outp by static gates, each outp is held at 0.9 V by its own ideal source, and the outn pins share one. Each unit current is read in its own source at the operating point. A mismatch of the replica moves the three units alike, so it drops out of the errors.
+
+The error of unit k is (I_k - mean) / mean * 100 * sqrt(3/2), with the mean taken over the three units, as in the mismatch rows of the DAC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Figure
+     - Method
+     - Row (stretch, tt only, 30 samples)
+   * - ``unit1_error_pct`` to ``unit3_error_pct``
+     - each unit current against the mean of the three
+     - ``units_mismatch1`` to ``units_mismatch3``, 3 sigma about the mean within -1.05 to 1.05 %
+
+Tests
+~~~~~
+
+Each measurement is tested on decks under ``tests/cases/benches/``.
+
+The rout method reads 1000 kOhm on an ideal 1 MOhm resistor, as the hand calculation gives (0.1 V over 100 nA), and 990 kOhm reads below 1000 kOhm. The least step is found at either end of the sweep, and a missing or short current vector ends the run with an error.
+
+The settling method runs on piecewise-linear currents with the edge at 115 ps. A rising and a falling ramp settle at the hand-calculated 84 ps, and two ramps settle at 121 ps and 119 ps, just past and just inside the 120 ps bound. A current that enters the band and rings back out is timed from its last entry (335 ps), as is a falling current that undershoots the band (135 ps). A missing current vector, a constant current and a current still outside the band at the end of the window each end the run with an error.
+
+The control section of ``units.sp`` runs on three ideal currents of 99, 100 and 101.5 uA in two orders, and its errors must agree with the formula evaluated in the test.
+
+The rendered ``dac_replica`` is checked against ``sizing.toml`` for one source segment, one degeneration segment, a cascode of one segment's share of the width and the vcas window. Neither testbench may contain a device size, and the 10 uA of iref must equal the unit current over the number of segments.
 
 DAC
 ---

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture and the locked specification of javor were read for faults before design work began. Each row below gives a failing case, its severity, the fix and the test or run that covers it. Rows 1 to 8 come from that first reading, rows 9 and 10 from a second reading of the same documents, row 11 records a limit of the locked rows, and rows 12 to 17 were found while the unit cell was built and signed off. No limit was eased for any of them.
+The architecture and the locked specification of javor were read for faults before design work began. Each row below gives a failing case, its severity, the fix and the test or run that covers it. Rows 1 to 8 come from that first reading, rows 9 and 10 from a second reading of the same documents, row 11 records a limit of the locked rows, and rows 12 to 17 were found while the unit cell was built and signed off. Rows 18 to 22 come from a reading of build steps 2 and 3 after the unit cell was signed off, and rows 23 onwards were found while the sizing script, the placers and the resized cells were built. No limit was eased for any of them.
 
 Where the test or run comes with a later build step (architecture, Build order), the row names that step, and the run has not been made yet.
 
@@ -92,13 +92,63 @@ Where the test or run comes with a later build step (architecture, Build order),
    * - 16
      - At ss_hot the headroom stack of the unit is 0.535 V against the 0.46 V design target. Both Vdsat lines exceed their budget at 125 C, because the budget left out the fall of mobility with temperature. The stack is still inside the 0.60 V limit, and the source keeps 62 mV of margin.
      - degrades margin
-     - None yet. Schematic runs put a 16 um source and four 20 um cascode fingers near the target, which the sizing script of build step 2 must weigh against matching and settling.
-     - Row ``unit_source_margin`` at every corner, and ``doc/sizing.rst``.
+     - The sizing script holds the stack to 0.46 V at ss_cold and ss_hot with res high. The chosen point (a 20 x 1.5 um source and six 3 um cascode fingers) has a simulated stack of 0.446 V at ss_hot.
+     - ``make sizing`` (confirming runs), row ``unit_source_margin`` at every corner, and ``doc/sizing.rst``.
    * - 17
      - signoff fails a pending row under which nothing fails. A stretch row never fails, and a fault row fails only once a ``[[fault]]`` exists, so the rows ``loop_sndr_nrz``, ``loop_sndr_rz`` and the four DAC faults cannot stay open while they are not built.
      - breaks the flow
-     - Those six rows stay in ``signoff/pending`` with reasons that start with ``tool:`` and say that they are not built yet.
-     - ``signoff run signoff/dac.toml``, which prints them as notes.
+     - The six rows were first kept with reasons that started with ``tool:``. That was wrong, because signoff was not at fault: a locked row may be dropped while a ``brief:`` row holds its part. The rows are removed, and ``brief:dac:fault_degeneration_short``, ``brief:dac:fault_cascode_short``, ``brief:dac:fault_centroid_swap`` and ``brief:handover:cifb_loop`` hold them. signoff prints the two loop rows as stretch rows not measured.
+     - ``signoff run signoff/dac.toml``, and the open-items list printed by CI.
+   * - 18
+     - The core array would hold three units of ten segments, the replica (one) and a cascode-bias segment (one). Only one device with an odd count can take the centre of a point-symmetric pattern, so the placer refuses the list, or the placement checker fails on a clean layout and the ``centroid_swap`` entry catches nothing.
+     - breaks the flow
+     - Only the units and the replica are in the matched array, with the replica in the centre slot of an odd-by-odd pattern. The cascode-bias branch needs no matching and sits in the bias block.
+     - ``tests/test_placers.py`` centres the real ``dac_core`` list (5 x 7 slots with four filler dummies inside the dummy ring) and refuses two odd counts. ``centroid_swap`` in signoff comes with the core array of build step 2, not run yet.
+   * - 19
+     - The kit has two mismatch model sets. An extracted unit of ten nfet W = 10, L = 2 segments on res_high_po 1.41 x 51 has a unit sigma of 0.12 % under the combined continuous models that signoff simulates, and 0.18 to 0.24 % under the ``tt_mm`` section of ``sky130.lib.spice``, which the specification names. A unit sized to 0.45 % under the first set would reach about 0.9 % under the second.
+     - degrades margin, and may block acceptance under the named models
+     - The sizing script fits its Pelgrom coefficients under both sets from Monte Carlo runs of single devices, compares them with the kit's parameters, and sizes against the larger prediction.
+     - ``tests/test_mismatch.py`` (synthetic data with known coefficients, and a 30-sample resistor Monte Carlo inside the chi-square band of the fitted body term), and the ``units`` testbench sigma against the prediction in ``doc/sizing.rst``.
+   * - 20
+     - The first sizing search bounded sigma, headroom, rout and area, but not the common-source node. A wide cascode for headroom (4 x 20 um) puts 86 fF on com, a time constant of 48 ps and 220 ps to 1 % at ss_hot, so the settling budget reaches 420 ps before wiring. Rout was accepted at exactly 1 MOhm with an ideal vcas.
+     - blocks acceptance at ss_hot
+     - The search bounds the time constant of com to 25 ps at ss_hot with a wiring allowance, and holds each unit's rout to 2 MOhm or more over the vcas window that the bias block is given.
+     - ``tests/test_sizing.py`` (a candidate at 26 ps and one at 1.99 MOhm are refused), the ``unit`` testbench rows ``unit_rout`` (at both ends of the window) and ``unit_settle``, and later ``settle_rise``, ``settle_fall`` and ``rout_cascode_unit*``.
+   * - 21
+     - The clock testbench measured the spread alone, and the retimer testbench timed t from the retimer's own clk. A two-stage buffer tree delays the clock by 96 to 120 ps at ss_cold, which uses up the 100 ps hold time of t at the pin and adds to the settling measured from the pin, while every cell testbench passes.
+     - breaks the flow
+     - The clock testbench prints the insertion delay from the pin to each retimer at every corner against a 30 ps budget line, the retimer testbench references t to the clk pin through the worst delay, and the settling budget carries a clock-tree line.
+     - The ``clock`` delay rows and the ``retimer`` testbench timing of build step 3, and ``settle_rise`` and ``settle_fall``. Not run yet.
+   * - 22
+     - The CI estimate counted about 40 fault runs, while the locked rows need 65 (30 levels runs for each of the two mismatch faults and 5 rout runs). One rout run simulates about 140 periods, so at 1 to 2 s a period on the extracted top the testbenches and faults take 58 to 115 core-minutes against 50.
+     - breaks the flow
+     - The DAC's share of CI is budgeted in simulated periods, and the cost of one period is measured on the first extracted top. Steps are held for fewer periods before anything else is cut.
+     - The CI times in each closing note. The cost of a period is measured when the DAC top is first built in build step 3, not yet.
+   * - 23
+     - No unit cell in the search meets the time constant of com (25 ps at ss_hot) together with rout of 2 MOhm over the vcas window. Rout at ss_hot is set at the low end of the window, where the segments keep only 50 mV of margin, so the cascode needs the intrinsic gain of a 0.5 um length, and a 0.5 um cascode wide enough for the headroom puts about 44 fF on com. The least time constant with rout at 2 MOhm is 27.3 ps, and a probe found at most 1.3 MOhm at 25 ps.
+     - degrades margin
+     - The time constant is given up first, because the settling budget (320 ps) keeps 80 ps to its 400 ps limit, while rout holds the margin of the 1 MOhm rows. The chosen point has 27.3 ps, and the unit settles to 1 % in 124 ps at ss_hot against the 120 ps budget line. A switch pair that shares one source diffusion could take part of the switch junction off com. It is not drawn or simulated yet.
+     - ``make sizing`` and its search record in ``doc/sizing.rst``, row ``unit_settle``, and later ``settle_rise`` and ``settle_fall``.
+   * - 24
+     - The fits find dVt and dbeta strongly correlated, from two gate voltages (0.65 and 1.0 V). Under ``tt_mm`` that two-point model misses the current spread at 0.8 V by 28 %, and the sources run below 0.65 V. A prediction with the correlation read 0.343 % for a unit whose 40-unit Monte Carlo under ``tt_mm`` gave 0.394 %, over the 0.35 % target (a run in ngspice's default mode).
+     - degrades margin
+     - The prediction adds the dVt and dbeta terms as independent, which gave 0.386 % for that unit. The sizing script measures the chosen unit in a 40-unit Monte Carlo under both model sets and prints it beside the prediction.
+     - ``make sizing`` (0.329 % predicted, 0.286 % measured under ``tt_mm``), and rows ``units_mismatch1`` to ``units_mismatch3``.
+   * - 25
+     - The vcas window from the sweep tables put the least simulated source margin of the chosen unit at 42.2 mV, under the 50 mV it was set for.
+     - degrades margin, and fails ``unit_source_margin``
+     - The confirming runs move the window up in 5 mV steps until every simulated margin reaches 50 mV, and repeat the runs. The window moved up by 10 mV.
+     - ``make sizing`` (confirming runs) and row ``unit_source_margin`` (50.3 mV at ss_hot).
+   * - 26
+     - At sizes other than those of build step 1 the current cell broke. Below l = 0.26 um the cascode's gate contacts alternate between the rows, and the single vcas bar shorted vcas to the cascode drain. With an odd finger count the last drain stripe was left off the output strap. A met2 riser could land beside a via and not on it (met2.2), and a via snapped to a met2 track could push its met1 onto the gate contacts (met1.2).
+     - breaks the flow at other sizes
+     - The two gate rows are joined on met1 to the left of the device, the output strap runs over every stripe, the risers jog onto the nearest drain via, and the via rows sit a quarter of the stripe from each end.
+     - drc, lvs and pex in ``signoff run`` on 39 variants over the search ranges, run once in scratch copies of the tree. CI runs only the committed sizes.
+   * - 27
+     - In the ``unit`` testbench the ideal gate edges cross at half of vdd, and the gate charge coupled through the switches drives the outp current to about -230 uA at tt just after the edge. ``settle_ps`` therefore includes a recovery that the DAC, whose gate signals cross high, will not show.
+     - none, the figure reads long
+     - None. The figure bounds the cell with margin, and the step testbench of build step 3 measures the loaded output with the retimers' own gate edges.
+     - Row ``unit_settle``.
 
 Open questions
 --------------

@@ -73,6 +73,24 @@ Primitives
      - ``javor.primitives.guard_ring``
      - a closed tap ring 0.41 um wide, contacted to li1 and met1, with the contacts kept 0.5 um from the corners. The N+ ring lies in an nwell that covers it and what it encloses.
 
+Placers
+-------
+
+``javor.placers`` arranges matched devices as a pattern, a list of rows of device names with the bottom row first, and places leaves on that pattern. ``common_centroid(counts, rows=None)`` takes an ordered dict of device names and segment counts. The segments are placed in pairs of slots that are point-symmetric about the array centre, both slots of a pair holding the same device, so the centroid of each device lies exactly on the centre. One device can have an odd count, and its odd segment takes the centre slot, which needs an odd number of rows and of columns. Slots beyond the segment count hold dummies, also in point-symmetric pairs, and these pairs take the outermost slots. The slots are filled in order of distance from the centre. Each pair goes to the device with the fewest of its own slots beside the pair, and then to the device furthest behind its share, so a device is spread over the array instead of being gathered in one part of it. Without ``rows`` the shape with the smallest area, ring included, is chosen. A ring of dummies one slot wide surrounds the pattern, except that ``rows=1`` gives a single row with one dummy at each end. The DAC core (three units of 10 segments and a replica of one) comes out as 5 by 7 slots with four filler dummies, or 7 by 9 with the ring.
+
+``interdigitated(counts, dummies=1)`` places the segments in one row with ``dummies`` dummy slots at each end. The segments are dealt by the largest deficit against each device's share, as in Bresenham's line algorithm, so four ``a`` and two ``b`` give ``a b a a b a``. With three or more devices that order can leave a device unevenly spaced, so the order is searched with backtracking until the spacing of every device varies by at most one slot and its running count stays within one segment of its share. A long row of several devices can use up the search budget, and the plain deficit order is then kept.
+
+Both patterns raise ``PlacementError``, a ``ValueError``, for an empty dict, a count that is not a positive integer and a device named like the dummy. ``common_centroid`` also refuses two or more devices with odd counts, and an even number of rows when one count is odd. The message names the devices concerned.
+
+``place(design, grid, pattern, leaves, origin=(0, 0))`` places one leaf per slot on a uniform pitch, with ``leaves`` giving a leaf for every name in the pattern, the dummy included. A slot is as wide as the widest leaf plus 0.4 um and as tall as the tallest leaf plus 1.2 um, the spacings between the current cell's columns and rows, rounded up to the 5 nm grid. ``slot(leaves)`` returns that size, from which the drawn area of an array follows. Each leaf is centred in its slot on the 5 nm grid and is not mirrored. The function returns the instances by device name and the bounding box of all the slots.
+
+Simulation and mismatch
+-----------------------
+
+``javor.spice`` writes the model lines of one corner of a specification file for either of the kit's model sets. The combined continuous models under ``libs.tech/combined`` are the ones that signoff simulates, and ``libs.tech/ngspice/sky130.lib.spice`` holds the ``tt_mm`` section that the specification names. It runs a deck in batch on one thread in a folder of its own, and reads the figures a deck prints as ``name = number`` and the tables it writes with ``wrdata``. A missing, garbled or non-finite value raises ``SpiceError``.
+
+``javor.mismatch`` fits Pelgrom coefficients from one Monte Carlo run of single devices for each model set, in which every instance draws its own mismatch. Each nfet_01v8 instance is read at two gate voltages, which gives its dVt and dbeta, and sigma(dVt) and sigma(dbeta) over four sizes are fitted as Avt and Abeta over the square root of the gate area. Each res_high_po width is run at four lengths, and the variance is split into a head term in ohm and a body term in percent um. ``kit_coefficients`` reads the same terms from the kit's model files, and ``compare`` sets the two side by side at one size.
+
 Export
 ------
 

@@ -109,7 +109,8 @@ def run(deck, folder, name="run", timeout=1800):
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    # the kit's own start-up file selects the hsa compatibility mode, and signoff runs in it too
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     path = folder / f"{name}.sp"
     path.write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder.resolve()))

@@ -1,7 +1,9 @@
+import math
 import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -9,42 +11,60 @@ import pytest
 from javor import netlist
 
 ROOT = Path(__file__).resolve().parents[1]
+BLOCK = ROOT / "blocks" / "dac"
 CASES = ROOT / "tests" / "cases" / "benches"
-BENCHES = ROOT / "blocks" / "dac" / "benches"
-FIGURE = re.compile(r"(?m)^rout_kohm\s*=\s*(\S+)\s*$")
+BENCHES = BLOCK / "benches"
+INCLUDE = re.compile(r"(?m)^\s*\.include\s+(\S+)")
+REPLICA = "../../../build/netlist/dac_replica.spice"
 
 
-def run_deck(name, tmp_path):
-    """Run one case deck in batch mode on one thread, from the cases folder so that its includes resolve."""
+def run_deck(deck, tmp_path):
+    """Run one deck in batch mode on one thread, from the cases folder so that its includes resolve."""
     if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH, so the rout measurement can't be checked")
+        pytest.fail("ngspice is not on PATH, so the bench measurements can't be checked")
     environment = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(tmp_path))
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", str(CASES / name)], cwd=CASES, env=environment,
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=CASES, env=environment,
                           capture_output=True, text=True, timeout=120)
     return done.returncode, done.stdout + done.stderr
 
 
-def figure(name, tmp_path):
-    code, log = run_deck(name, tmp_path)
+def figures(deck, names, tmp_path):
+    code, log = run_deck(deck, tmp_path)
     assert code == 0, log
     assert not re.search(r"(?m)^\s*(Error|Warning)", log), log
-    values = FIGURE.findall(log)
-    assert len(values) == 1, log
-    return float(values[0])
+    values = []
+    for name in names:
+        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", log)
+        assert len(found) == 1, log
+        values.append(float(found[0]))
+    return values
 
+
+def figure(name, deck, tmp_path):
+    return figures(CASES / deck, [name], tmp_path)[0]
+
+
+def assert_fails(deck, include, tmp_path):
+    code, log = run_deck(CASES / deck, tmp_path)
+    assert code != 0, log
+    assert re.search(rf"(?m)^Error: {include}", log), log
+    assert not re.search(r"(?m)^\w+_(kohm|ps)\s*=", log), log
+
+
+# rout.inc
 
 def test_one_megohm(tmp_path):
     # 1 MOhm from the pin to ground: each 0.1 V step adds 0.1 V / 1 MOhm = 100 nA,
     # so every dV/dI, and the least of them, is 0.1 V / 100 nA = 1000 kOhm
     step_current = 0.1 / 1e6
     expected = 0.1 / step_current / 1e3
-    assert figure("rout_1meg.sp", tmp_path) == pytest.approx(expected, rel=1e-6)
+    assert figure("rout_kohm", "rout_1meg.sp", tmp_path) == pytest.approx(expected, rel=1e-6)
 
 
 def test_just_under_the_bound(tmp_path):
-    # 990 kOhm: 0.1 V / (0.1 V / 990 kOhm) = 990 kOhm, which the 1000 kOhm row refuses
-    value = figure("rout_990k.sp", tmp_path)
+    # 990 kOhm: 0.1 V / (0.1 V / 990 kOhm) = 990 kOhm, under a 1000 kOhm bound
+    value = figure("rout_kohm", "rout_990k.sp", tmp_path)
     assert value == pytest.approx(990, rel=1e-6)
     assert value < 1000
 
@@ -52,53 +72,144 @@ def test_just_under_the_bound(tmp_path):
 @pytest.mark.parametrize("deck", ["rout_low_end.sp", "rout_high_end.sp"])
 def test_least_step_is_found(deck, tmp_path):
     # steps of 500 to 2000 kOhm, with the 500 kOhm step first in one deck and last in the other
-    assert figure(deck, tmp_path) == pytest.approx(500, rel=1e-6)
+    assert figure("rout_kohm", deck, tmp_path) == pytest.approx(500, rel=1e-6)
 
 
 @pytest.mark.parametrize("deck", ["rout_no_current.sp", "rout_short_current.sp"])
-def test_broken_input_fails_the_run(deck, tmp_path):
-    code, log = run_deck(deck, tmp_path)
-    assert code != 0, log
-    assert re.search(r"(?m)^Error: rout\.inc needs", log), log
-    assert not FIGURE.search(log), log
+def test_broken_sweep_fails_the_run(deck, tmp_path):
+    assert_fails(deck, r"rout\.inc needs", tmp_path)
 
 
-def test_cases_use_the_bench_measurement():
-    include = re.compile(r"(?m)^\.include\s+(\S+)")
-    for deck in sorted(CASES.glob("rout_*.sp")):
-        paths = [(CASES / path).resolve() for path in include.findall(deck.read_text())]
-        assert paths == [BENCHES / "rout.inc"], deck.name
-    bench = (BENCHES / "unit.sp").read_text()
-    assert include.findall(bench) == ["rout.inc"]
+# settle.inc, all with the edge's 50 % point at 115 ps and the final value over 0.8 to 1 ns
+
+@pytest.mark.parametrize("deck, expected", [
+    # 0 to 100 uA from 100 to 200 ps: 99 uA at 100 + 0.99 * 100 = 199 ps, 199 - 115 = 84 ps
+    ("settle_rise.sp", 84),
+    # 100 uA to 0 from 100 to 200 ps: 1 uA at 199 ps, 84 ps
+    ("settle_fall.sp", 84),
+    # 98 uA at 230 ps to 100 uA at 242 ps: 99 uA at 236 ps, 236 - 115 = 121 ps
+    ("settle_121ps.sp", 121),
+    # 98 uA at 228 ps to 100 uA at 240 ps: 99 uA at 234 ps, 234 - 115 = 119 ps
+    ("settle_119ps.sp", 119),
+    # first entry at 199 ps, then 100 to 102 uA over 300 to 400 ps and back by 500 ps:
+    # above 101 uA from 350 to 450 ps, so the last entry is 450 - 115 = 335 ps
+    ("settle_ringing.sp", 335),
+    # 100 uA to -2 uA at 200 ps, back to 0 at 300 ps: the last entry through -1 uA is
+    # at 250 ps, 250 - 115 = 135 ps
+    ("settle_undershoot.sp", 135),
+])
+def test_settling_time(deck, expected, tmp_path):
+    assert figure("settle_ps", deck, tmp_path) == pytest.approx(expected, rel=1e-5)
 
 
-def _instance(deck, name):
-    line = re.search(rf"(?m)^{name}\s+(.*)$", deck)
-    assert line, f"{name} is missing from the bench"
-    words = line[1].split()
-    values = dict(word.split("=", 1) for word in words if "=" in word)
-    return [word for word in words if "=" not in word], values
+def test_settling_bound_lies_between_the_close_cases(tmp_path):
+    with open(ROOT / "signoff" / "dac.toml", "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    bound = next(row["max"] for row in rows if row["name"] == "unit_settle")
+    assert figure("settle_ps", "settle_119ps.sp", tmp_path) < bound
+    assert figure("settle_ps", "settle_121ps.sp", tmp_path) > bound
+
+
+@pytest.mark.parametrize("deck, message", [
+    ("settle_no_current.sp", "needs settle_t and settle_i"),
+    ("settle_no_step.sp", "found no step"),
+    ("settle_never.sp", "found the current outside the band"),
+])
+def test_broken_settling_fails_the_run(deck, message, tmp_path):
+    assert_fails(deck, rf"settle\.inc {message}", tmp_path)
+
+
+def test_cases_use_the_bench_measurements():
+    for measurement in ("rout", "settle"):
+        for deck in sorted(CASES.glob(f"{measurement}_*.sp")):
+            paths = [(CASES / path).resolve() for path in INCLUDE.findall(deck.read_text())]
+            assert paths == [BENCHES / f"{measurement}.inc"], deck.name
+    assert INCLUDE.findall((BENCHES / "unit.sp").read_text()) == [REPLICA, "rout.inc", "settle.inc"]
+    assert INCLUDE.findall((BENCHES / "units.sp").read_text()) == [REPLICA]
+
+
+# units.sp arithmetic, on ideal currents in place of the three units
+
+def control_block(bench):
+    found = re.search(r"(?ms)^\.control$.*?^\.endc$", bench.read_text())
+    assert found, bench.name
+    return found[0]
+
+
+@pytest.mark.parametrize("currents", [(99, 100, 101.5), (101.5, 99, 100)])
+def test_unit_errors(currents, tmp_path):
+    circuit = (CASES / "units_ideal.sp").read_text().replace(".end\n", "")
+    values = " ".join(f"current{k}={current}u" for k, current in enumerate(currents, 1))
+    deck = tmp_path / "units.sp"
+    deck.write_text(f"{circuit}.param {values}\n{control_block(BENCHES / 'units.sp')}\n.end\n")
+
+    names = [f"unit{k}_error_pct" for k in (1, 2, 3)]
+    mean = sum(currents) / 3
+    expected = [(current - mean) / mean * 100 * math.sqrt(3 / 2) for current in currents]
+    assert figures(deck, names, tmp_path) == pytest.approx(expected, rel=1e-5)
+
+
+# bias stand-in
+
+def _devices(text):
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    header, devices = lines[0], {}
+    assert lines[-1][:2] == [".ends", header[1]]
+    for words in lines[1:-1]:
+        values = dict(word.split("=", 1) for word in words if "=" in word and "'" not in word)
+        devices[words[0]] = ([word for word in words[1:] if "=" not in word], values)
+    return header, devices
 
 
 def test_bias_replica_follows_the_sizing():
-    sizes = netlist.read_sizes(ROOT / "blocks" / "dac")
-    deck = (BENCHES / "unit.sp").read_text()
+    sizes = netlist.read_sizes(BLOCK)
+    text = netlist.render(BLOCK, "dac_replica", sizes)
+    header, devices = _devices(text)
     source, degeneration, cascode = sizes["source"], sizes["degeneration"], sizes["cascode"]
+    assert header[:5] == [".subckt", "dac_replica", "vb", "vcas", "vss"]
 
     # one source segment
-    nodes, values = _instance(deck, "xreplica_source")
-    assert nodes[-1] == netlist.device_model(source["device"], source["w"])
-    assert float(values["w"]) * float(values.get("m", 1)) == pytest.approx(source["w"] * source.get("nf", 1))
-    assert float(values["l"]) == pytest.approx(source["l"])
+    fingers = [name for name in devices if name.startswith("xsource")]
+    assert len(fingers) == source.get("nf", 1)
+    for name in fingers:
+        nodes, values = devices[name]
+        assert nodes[-1] == netlist.device_model(source["device"], source["w"])
+        assert float(values["w"]) == pytest.approx(source["w"])
+        assert float(values["l"]) == pytest.approx(source["l"])
 
     # one degeneration segment
-    nodes, values = _instance(deck, "xreplica_degeneration")
+    nodes, values = devices["xdegeneration"]
     assert nodes[-1] == netlist.device_model(degeneration["device"], degeneration["w"])
     assert float(values["l"]) == pytest.approx(degeneration["l"])
 
-    # cascode at the unit's current density
-    nodes, values = _instance(deck, "xreplica_cascode")
+    # cascode at the unit's current density, its drain on vb
+    nodes, values = devices["xcascode"]
+    assert nodes[0] == "vb"
     assert nodes[-1] == netlist.device_model(cascode["device"], cascode["w"])
     width = cascode["w"] * cascode.get("nf", 1) / sizes["segments"]
     assert float(values["w"]) * float(values.get("m", 1)) == pytest.approx(width)
     assert float(values["l"]) == pytest.approx(cascode["l"])
+
+
+def test_vcas_spans_the_window():
+    sizes = netlist.read_sizes(BLOCK)
+    text = netlist.render(BLOCK, "dac_replica", sizes)
+    expression = re.search(r"(?m)^ecascode vcas vss vol='v\(vb\) \+ (\S+) \+ high \* \((\S+) - (\S+)\)'$", text)
+    assert expression, text
+    low, high, again = (float(value) for value in expression.groups())
+    assert low == again == pytest.approx(sizes["bias"]["vcas_offset_min"])
+    assert high == pytest.approx(sizes["bias"]["vcas_offset_max"])
+    assert re.search(r"(?m)^\.subckt dac_replica vb vcas vss high=0$", text)
+
+
+@pytest.mark.parametrize("bench", ["unit.sp", "units.sp"])
+def test_bench_sizes_come_from_the_netlists(bench):
+    sizes = netlist.read_sizes(BLOCK)
+    deck = (BENCHES / bench).read_text()
+    assert not re.search(r"(?im)^[xm]\S*\s.*\b[wl]\s*=", deck)
+    assert re.search(r"(?m)^xreplica vb vcas vss dac_replica\b", deck)
+
+    # the replica is one segment, so iref must carry one segment's current
+    reference = re.search(r"(?m)^iref vdd vb (\d+(?:\.\d+)?)u$", deck)
+    assert reference, bench
+    assert float(reference[1]) * 1e-6 == pytest.approx(sizes["unit_current"] / sizes["segments"])

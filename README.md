@@ -22,13 +22,14 @@ The Python packages are pinned in `pyproject.toml`. laygo2 0.6.9 is taken from P
 | `make` | builds every leaf, layout and netlist from source into `build/` |
 | `make signoff` | runs `signoff run` on each block configuration in `signoff/`, whole |
 | `make test` | runs pytest on the library, its checkers and measurements |
+| `make sizing` | reruns the DAC sizing script, which rewrites the committed `blocks/dac/sizing.toml` (about 16 minutes on 8 cores, not part of CI) |
 
 ## Repository layout
 
 | path | contents |
 |---|---|
-| `javor/` | the library: leaf devices, sky130A grids (`tech/`), laygo2 primitives (`primitives/`) and the Tcl scripts that Magic runs (`tcl/`) |
-| `blocks/NAME/` | the schematic template, sizing file and testbenches of each block |
+| `javor/` | the library: leaf devices, sky130A grids (`tech/`), laygo2 primitives (`primitives/`), placers, ngspice runs and mismatch fits, and the Tcl scripts that Magic runs (`tcl/`) |
+| `blocks/NAME/` | the schematic templates, sizing script and its generated sizing file, and the testbenches of each block |
 | `signoff/` | signoff configurations, the locked limits files and the open-items list |
 | `doc/` | reference documentation, the design review table and the testbench description |
 | `tests/` | pytest cases and their fixtures |
