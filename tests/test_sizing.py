@@ -93,3 +93,66 @@ def test_unit_spread_against_hand_calculation():
 def test_unit_spread_of_a_short_or_garbled_log_fails(log):
     with pytest.raises(spice.SpiceError):
         size.unit_spread(log, 3)
+
+
+def test_least_rout_is_found_over_corners_and_ends_in_both_orders(monkeypatch):
+    tables = {"tt": "tt", "ss_hot": "ss_hot", "ff_hot": "ff_hot"}
+    values = {("tt", 0.3): 6.0, ("tt", 0.38): 5.0, ("ss_hot", 0.3): 2.4, ("ss_hot", 0.38): 2.6,
+              ("ff_hot", 0.3): 2.2, ("ff_hot", 0.38): 2.9}
+    monkeypatch.setattr(size, "step_rout", lambda corner, candidate, offset: values[(corner, offset)] * 1e6)
+    assert size.rout_over_window(tables, None, (0.3, 0.38)) == (pytest.approx(2.2), ("ff_hot", 0.3))
+    values[("ff_hot", 0.3)], values[("ff_hot", 0.38)] = 2.9, 2.2
+    assert size.rout_over_window(tables, None, (0.3, 0.38)) == (pytest.approx(2.2), ("ff_hot", 0.38))
+
+
+def test_rout_search_stops_at_the_first_value_under_the_bound(monkeypatch):
+    calls = []
+
+    def rout(corner, candidate, offset):
+        calls.append((corner, offset))
+        return 1.9e6 if corner == "ss_hot" else 5e6
+
+    monkeypatch.setattr(size, "step_rout", rout)
+    least, where = size.rout_over_window({"tt": "tt", "ss_hot": "ss_hot"}, None, (0.3, 0.38))
+    assert least == pytest.approx(1.9) and where == ("ss_hot", 0.3)
+    assert calls == [("ss_hot", 0.3)]
+
+
+def confirmed_figures(**changes):
+    figures = {f"{name}_{end}": value for end in ("low", "high")
+               for name, value in (("current", 100.0), ("source_margin", 60.0), ("cascode_margin", 80.0),
+                                   ("stack", 0.44), ("rout", 2500.0))}
+    figures.update(changes)
+    return figures
+
+
+def test_confirming_runs_at_the_bounds_pass():
+    results = {"tt": confirmed_figures(), "ss_hot": confirmed_figures(source_margin_low=50.0, rout_high=2000.0,
+                                                                        stack_low=0.46)}
+    assert size.confirm_reasons(results) == []
+
+
+@pytest.mark.parametrize("change, words", [
+    ({"rout_high": 1999.0}, "simulated rout 1999 kOhm at ss_hot, high end"),
+    ({"source_margin_low": 49.9}, "simulated source margin 49.9 mV at ss_hot, low end"),
+    ({"stack_low": 0.461}, "simulated headroom 0.461 V at ss_hot"),
+])
+def test_confirming_runs_just_past_a_bound_fail(change, words):
+    reasons = size.confirm_reasons({"tt": confirmed_figures(), "ss_hot": confirmed_figures(**change)})
+    assert reasons == [words]
+
+
+def test_window_moves_up_where_the_simulated_margin_falls_short(monkeypatch):
+    # 43.5 mV against 50 mV is 6.5 mV short, which rounds up to two 5 mV steps
+    runs = []
+
+    def confirm(corners, candidate, ends, folder, jobs):
+        runs.append(ends)
+        margin = 43.5 if len(runs) == 1 else 53.5
+        return {"ss_hot": confirmed_figures(source_margin_low=margin), "tt": confirmed_figures()}
+
+    monkeypatch.setattr(size, "confirm", confirm)
+    record = {"candidate": None, "window": (0.36, 0.44)}
+    results = size.confirmed(None, record, None, 1, out=lambda line: None)
+    assert runs == [(0.36, 0.44), (0.37, 0.45)]
+    assert record["window"] == (0.37, 0.45) and results["ss_hot"]["source_margin_low"] == 53.5
