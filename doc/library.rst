@@ -65,7 +65,7 @@ Primitives
      - layout
    * - differential switch pair
      - ``javor.primitives.switch_pair``
-     - two one-finger nfets, the second mirrored, with the shared source on one met2 strap and each drain on its own
+     - two one-finger nfets on one source diffusion stripe, the left one mirrored and the right one placed so that their source stripes coincide, with its gate contact at the bottom to clear the left gate's. Below l = 0.185 um the generator stretches the finger pitch to keep a gate contact clear of the next gate, so the pair is then drawn as the generator's two-finger device, whose gates are contacted on opposite sides and stay separate. com lands on a via1 on the shared stripe, each drain goes to its own met2 strap (outp left, outn right), and each gate has its own met1 bar (swp left, swn right).
    * - source-degenerated current cell
      - ``javor.primitives.current_cell``
      - ten columns, each a res_high_po segment under a source nfet whose source stripe lands on the resistor's top contact, the drains on one met2 strap, the gates on one met1 bar, and the cascode centred above. A P+ tap strip between the rows keeps the middle of the source row within 15 um of a tap.

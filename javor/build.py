@@ -23,22 +23,21 @@ def dac_unit(sizes, name="dac_unit"):
     # switch pair centred over the cascode, with a tap strip between them
     # because the cascode would otherwise lie over 15 um from any tap
     cascode_out = cell["out"][1]
-    pair_width = switch_pair.width(sizes["switch"])
     middle = (cascode_out[0][0] + cascode_out[1][0]) // 2
 
-    # The pair sits over the cascode drain nearest the middle, so the riser to
-    # com lands on that drain's via and not in a gap beside it.
+    # The shared source stripe sits over the cascode drain nearest the middle,
+    # so the riser runs straight from that drain's via to the via on the stripe.
     centre = min(cell["drains"], key=lambda x: abs(x - middle))
     gap = current_cell.TAP_ROW_GAP
-    origin = (sky130a.snap(centre - pair_width / 2), sky130a.snap(cell["top"] + gap))
+    origin = (centre - switch_pair.source_centre(sizes["switch"]), sky130a.snap(cell["top"] + gap))
     pair = switch_pair.draw_pair(design, grid, sizes["switch"], origin=origin)
     strip_y = sky130a.snap(cell["top"] + gap / 2)
     cell["strips"].append(current_cell.tap_strip(design, cell["left"], cell["right"], strip_y))
 
     # cascode drain up to the shared source of the switches
     (cx0, cy0), (cx1, cy1) = pair["com"][1]
-    x = sky130a.snap((cx0 + cx1) / 2)
-    draw.vwire(design, "met2", x, (cascode_out[0][1] + cascode_out[1][1]) // 2, (cy0 + cy1) // 2, width=300)
+    draw.vwire(design, "met2", (cx0 + cx1) // 2, (cascode_out[0][1] + cascode_out[1][1]) // 2, (cy0 + cy1) // 2,
+               width=300)
 
     for net in ("vb", "vcas"):
         draw.label(design, net, *cell[net])

@@ -4,7 +4,7 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Instance, Pin
 
 from javor import build, magic
-from javor.primitives import current_cell, switch_pair
+from javor.primitives import current_cell, draw, switch_pair
 from javor.tech import sky130a
 
 
@@ -21,12 +21,29 @@ def instances(design, prefix):
     return [item for name, item in design.elements.items() if isinstance(item, Instance) and name.startswith(prefix)]
 
 
-def test_switch_pair_is_mirrored_and_labels_its_ports(sizes):
-    design = switch_pair.cell(sizes["switch"])
+def test_long_switches_overlap_on_one_source_stripe(sizes, monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    size = dict(sizes["switch"], l=0.3)
+    design = switch_pair.cell(size)
     assert labels(design) == ["com", "outn", "outp", "swn", "swp", "vss"]
-    plus, minus = instances(design, "sw_plus") + instances(design, "sw_minus")
-    assert (plus.transform, minus.transform) == ("R0", "MY")
-    assert plus.bbox[1][0] + switch_pair.GAP == minus.bbox[0][0]
+    (plus,), (minus,) = instances(design, "sw_plus"), instances(design, "sw_minus")
+    assert (plus.transform, minus.transform) == ("MY", "R0")
+    left, right = switch_pair.leaves(size)
+    assert np.array_equal(draw.terminal(plus, left, "S0")[0], draw.terminal(minus, right, "S0")[0])
+    assert plus.bbox[0][0] < minus.bbox[0][0] < plus.bbox[1][0]
+
+
+def test_short_switches_share_the_middle_stripe_of_two_fingers(sizes, monkeypatch, tmp_path):
+    monkeypatch.chdir(tmp_path)
+    size = dict(sizes["switch"], l=0.15)
+    design = switch_pair.cell(size)
+    assert labels(design) == ["com", "outn", "outp", "swn", "swp", "vss"]
+    (pair,) = instances(design, "sw_pair")
+    (part,) = switch_pair.leaves(size)
+    assert part.nodes["G0"] != part.nodes["G1"]
+    outp, com, outn = (draw.terminal(pair, part, name)[0] for name in ("S0", "D0", "S1"))
+    assert outp[1][0] < com[0][0] and com[1][0] < outn[0][0]
+    assert switch_pair.source_centre(size) == draw.centre(com)[0]
 
 
 def test_current_cell_has_ten_segments_each_over_its_resistor(sizes):

@@ -26,6 +26,13 @@ MOS_MODELS = {
     "pfet_01v8": "sky130_fd_pr__pfet_01v8",
     "pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt",
 }
+# Below this gate length (um) Magic's generator stretches the finger pitch so
+# that a gate contact pad clears the next finger's poly by the poly spacing.
+# Two one-finger leaves laid on one stripe keep the unstretched pitch, so they
+# only meet the poly spacing at this length or longer.
+MOS_STRETCHED_BELOW = {
+    "nfet_01v8": 0.185,
+}
 RESISTOR_WIDTHS = {
     "res_high_po": (0.35, 0.69, 1.41, 2.85, 5.73),
     "res_xhigh_po": (0.35, 0.69, 1.41, 2.85, 5.73),
