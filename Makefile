@@ -11,7 +11,7 @@ netlists:
 layouts:
 	$(PYTHON) -m javor.build dac --jobs $(JOBS)
 
-# sizing.toml is committed, so the sizing runs only when asked for (about 15 minutes on 8 cores)
+# sizing.toml is committed, so the sizing runs only when asked for (about 10 minutes on 8 cores)
 sizing:
 	$(PYTHON) blocks/dac/size.py --jobs $(JOBS)
 

@@ -92,7 +92,7 @@ Where the test or run comes with a later build step (architecture, Build order),
    * - 16
      - At ss_hot the headroom stack of the unit is 0.535 V against the 0.46 V design target. Both Vdsat lines exceed their budget at 125 C, because the budget left out the fall of mobility with temperature. The stack is still inside the 0.60 V limit, and the source keeps 62 mV of margin.
      - degrades margin
-     - The sizing script holds the stack to 0.46 V at ss_cold and ss_hot with res high. The chosen point (a 20 x 1.5 um source and six 3 um cascode fingers) has a simulated stack of 0.446 V at ss_hot.
+     - The sizing script holds the stack to 0.46 V at ss_cold and ss_hot with res high. The chosen point (a 16 x 1.5 um source and two 10 um cascode fingers at l = 0.5 um) has a simulated stack of 0.458 V at ss_hot.
      - ``make sizing`` (confirming runs), row ``unit_source_margin`` at every corner, and ``doc/sizing.rst``.
    * - 17
      - signoff fails a pending row under which nothing fails. A stretch row never fails, and a fault row fails only once a ``[[fault]]`` exists, so the rows ``loop_sndr_nrz``, ``loop_sndr_rz`` and the four DAC faults cannot stay open while they are not built.
@@ -125,30 +125,40 @@ Where the test or run comes with a later build step (architecture, Build order),
      - The DAC's share of CI is budgeted in simulated periods, and the cost of one period is measured on the first extracted top. Steps are held for fewer periods before anything else is cut.
      - The CI times in each closing note. The cost of a period is measured when the DAC top is first built in build step 3, not yet.
    * - 23
-     - No unit cell in the search meets the time constant of com (25 ps at ss_hot) together with rout of 2 MOhm over the vcas window. Rout at ss_hot is set at the low end of the window, where the segments keep only 50 mV of margin, so the cascode needs the intrinsic gain of a 0.5 um length, and a 0.5 um cascode wide enough for the headroom puts about 44 fF on com. The least time constant with rout at 2 MOhm is 27.3 ps, and a probe found at most 1.3 MOhm at 25 ps.
+     - With the two switches on separate source stripes, no unit cell in the search meets the time constant of com (25 ps at ss_hot) together with rout of 2 MOhm over the vcas window. Rout at ss_hot is set at the low end of the window, where the segments keep only 50 mV of margin, so the cascode needs the intrinsic gain of a 0.5 um length, and a 0.5 um cascode wide enough for the headroom put about 44 fF on com. The least time constant with rout at 2 MOhm was 27.3 ps, and a probe found at most 1.3 MOhm at 25 ps.
      - degrades margin
-     - The time constant is given up first, because the settling budget (320 ps) keeps 80 ps to its 400 ps limit, while rout holds the margin of the 1 MOhm rows. The chosen point has 27.3 ps, and the unit settles to 1 % in 124 ps at ss_hot against the 120 ps budget line. A switch pair that shares one source diffusion could take part of the switch junction off com. It is not drawn or simulated yet.
-     - ``make sizing`` and its search record in ``doc/sizing.rst``, row ``unit_settle``, and later ``settle_rise`` and ``settle_fall``.
+     - The switch pair is drawn on one shared source stripe, as the architecture's primitive describes, which takes about half of the switch junction off com. The search then keeps candidates that meet all four bounds, and the chosen point has 24.5 ps. The search still gives up the time constant first when nothing meets every bound, because the settling budget (320 ps) keeps 80 ps to its 400 ps limit.
+     - ``make sizing`` and its search record in ``doc/sizing.rst``, row ``unit_settle`` (115.1 ps at ss_hot), and later ``settle_rise`` and ``settle_fall``.
    * - 24
-     - The fits find dVt and dbeta strongly correlated, from two gate voltages (0.65 and 1.0 V). Under ``tt_mm`` that two-point model misses the current spread at 0.8 V by 28 %, and the sources run below 0.65 V. A prediction with the correlation read 0.343 % for a unit whose 40-unit Monte Carlo under ``tt_mm`` gave 0.394 %, over the 0.35 % target (a run in ngspice's default mode).
+     - The fits find dVt and dbeta strongly correlated, from two gate voltages (0.65 and 1.0 V), and under ``tt_mm`` that two-point model misses the current spread at 0.8 V by 28 to 30 %. A prediction with the correlation read 0.343 % for a unit whose 40-unit Monte Carlo under ``tt_mm`` gave 0.394 %, over the 0.35 % target (a run in ngspice's default mode).
      - degrades margin
      - The prediction adds the dVt and dbeta terms as independent, which gave 0.386 % for that unit. The sizing script measures the chosen unit in a 40-unit Monte Carlo under both model sets and prints it beside the prediction.
-     - ``make sizing`` (0.329 % predicted, 0.286 % measured under ``tt_mm``), and rows ``units_mismatch1`` to ``units_mismatch3``.
+     - ``make sizing`` (0.347 % predicted, 0.344 % measured under ``tt_mm``), and rows ``units_mismatch1`` to ``units_mismatch3``.
    * - 25
-     - The vcas window from the sweep tables put the least simulated source margin of the chosen unit at 42.2 mV, under the 50 mV it was set for.
+     - The vcas window from the sweep tables put the least simulated source margin of a chosen unit at 42.2 mV in one run and 49.9 mV in the committed one, under the 50 mV it was set for.
      - degrades margin, and fails ``unit_source_margin``
-     - The confirming runs move the window up in 5 mV steps until every simulated margin reaches 50 mV, and repeat the runs. The window moved up by 10 mV.
-     - ``make sizing`` (confirming runs) and row ``unit_source_margin`` (50.3 mV at ss_hot).
+     - The confirming runs move the window up in 5 mV steps until every simulated margin reaches 50 mV, and repeat the runs. The window moved up by 5 mV in the committed run.
+     - ``make sizing`` (confirming runs) and row ``unit_source_margin`` (52.3 mV at ss_hot).
    * - 26
      - At sizes other than those of build step 1 the current cell broke. Below l = 0.26 um the cascode's gate contacts alternate between the rows, and the single vcas bar shorted vcas to the cascode drain. With an odd finger count the last drain stripe was left off the output strap. A met2 riser could land beside a via and not on it (met2.2), and a via snapped to a met2 track could push its met1 onto the gate contacts (met1.2).
      - breaks the flow at other sizes
      - The two gate rows are joined on met1 to the left of the device, the output strap runs over every stripe, the risers jog onto the nearest drain via, and the via rows sit a quarter of the stripe from each end.
      - drc, lvs and pex in ``signoff run`` on 39 variants over the search ranges, run once in scratch copies of the tree. CI runs only the committed sizes.
    * - 27
-     - In the ``unit`` testbench the ideal gate edges cross at half of vdd, and the gate charge coupled through the switches drives the outp current to about -230 uA at tt just after the edge. ``settle_ps`` therefore includes a recovery that the DAC, whose gate signals cross high, will not show.
+     - In the ``unit`` testbench the ideal gate edges cross at half of vdd, and the gate charge coupled through the switches drives the outp current to about -230 uA at tt just after the edge (seen with the sizes of build step 1). ``settle_ps`` therefore includes a recovery that the DAC, whose gate signals cross high, will not show.
      - none, the figure reads long
      - None. The figure bounds the cell with margin, and the step testbench of build step 3 measures the loaded output with the retimers' own gate edges.
      - Row ``unit_settle``.
+   * - 28
+     - Two one-finger switch leaves laid on one source stripe fail poly.2 below l = 0.185 um, because each gate contact pad then lies 200 nm from the other gate's end cap. Magic's generator stretches the finger pitch of a multi-finger device below that length, but never that of one finger.
+     - breaks the flow at the committed switch length
+     - Below l = 0.185 um the pair is the generator's own two-finger device, whose gates are contacted on opposite sides and stay separate nets. At 0.185 um and above two overlapped one-finger leaves are used.
+     - drc, lvs and pex in ``signoff run`` (switch_pair and dac_unit at l = 0.15 um), and ``tests/test_primitives.py``. Switch widths of 4, 10 and 16 um at 0.15 um and 10 um at 0.2 and 0.3 um were run once in scratch copies of the tree.
+   * - 29
+     - The sizing runs used ngspice's default mode, while signoff and the kit's own start-up file use the hsa compatibility mode. The unit's rout at ss_hot read about 1.3 % lower without it, and the fitted combined Avt came out 3.83 against 4.03 mV um.
+     - degrades margin
+     - ``javor.spice`` writes ``set ngbehavior=hsa`` into the start-up file of every run folder.
+     - ``make sizing``, whose committed run is in the hsa mode.
 
 Open questions
 --------------

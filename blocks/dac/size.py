@@ -73,6 +73,9 @@ SWEEP_VGS = (-0.9, 1.9, 0.02)
 SWEEP_VDS = (0.0, 1.2, 0.0125)
 SWEEP_RESISTOR_L = (5.0, 20.0, 60.0)
 CONTACTED_DIFFUSION = 0.29
+# The switch pair shares one 0.33 um source stripe, half of it to each switch, against the
+# 0.29 um stripe of a lone finger that the sweep assumes.
+SHARED_SOURCE = 0.165 / CONTACTED_DIFFUSION
 PARAMETERS = ("id", "gm", "gmbs", "gds", "vdsat", "cdd", "css", "cgdo", "cgso", "capbd", "capbs")
 
 MODEL_SETS = ("combined", "discrete")
@@ -293,8 +296,8 @@ def time_constant(tables, vdd, cascode, switch, cascode_source):
     drain = cascode_device.at(vgs, com - cascode_source, cascode_source, cascode_width)
 
     capacitance = (abs(drain["cdd"]) + drain["cgdo"] + drain["capbd"] * drain_share(cascode["nf"])
-                   + abs(on["css"]) + on["cgso"] + on["capbs"]
-                   + abs(off["css"]) + off["cgso"] + off["capbs"]
+                   + abs(on["css"]) + on["cgso"] + on["capbs"] * SHARED_SOURCE
+                   + abs(off["css"]) + off["cgso"] + off["capbs"] * SHARED_SOURCE
                    + WIRING_FF * 1e-15)
     conductance = on["gm"] + on["gmbs"] + on["gds"]
     return {"tau_ps": capacitance / conductance * 1e12, "com_ff": capacitance * 1e15,
@@ -306,9 +309,10 @@ def time_constant(tables, vdd, cascode, switch, cascode_source):
 def segment_sigma(gm_over_id, degeneration_gain, resistance, coefficients, source, degeneration):
     """Sigma(dI/I) of one degenerated segment, as a fraction.
 
-    dI/I = -(gm/I) dVt + dbeta. The fits find dVt and dbeta correlated (about -0.95 under the combined
-    models and +0.78 under sky130.lib.spice), but the two-bias fit behind that correlation does not hold
-    in moderate inversion, where the sources run, so the terms are added as independent.
+    dI/I = -(gm/I) dVt + dbeta. The fits find dVt and dbeta correlated (about -0.96 under the combined
+    models and +0.78 under sky130.lib.spice), but a prediction with that correlation fell 13 % short of a
+    Monte Carlo run of whole units under sky130.lib.spice, and one without it came within 2 %, so the
+    terms are added as independent.
     degeneration_gain is (gm + gmbs) R. A resistor that grows by dR lifts the source by I dR, which
     the gate sees through gm and the body through gmbs, so both count.
     """

@@ -22,7 +22,7 @@ The Python packages are pinned in `pyproject.toml`. laygo2 0.6.9 is taken from P
 | `make` | builds every leaf, layout and netlist from source into `build/` |
 | `make signoff` | runs `signoff run` on each block configuration in `signoff/`, whole |
 | `make test` | runs pytest on the library, its checkers and measurements |
-| `make sizing` | reruns the DAC sizing script, which rewrites the committed `blocks/dac/sizing.toml` (about 16 minutes on 8 cores, not part of CI) |
+| `make sizing` | reruns the DAC sizing script, which rewrites the committed `blocks/dac/sizing.toml` (about 10 minutes on 8 cores, not part of CI) |
 
 ## Repository layout
 
