@@ -52,7 +52,7 @@ def test_current_cell(sizes):
     expected = Counter()
     for k in range(sizes["segments"]):
         expected[("cs", "vb", f"s{k}", "vss"), NFET] += source["nf"]
-        expected[(f"s{k}", "vss", "vss"), "sky130_fd_pr__res_high_po_1p41"] += 1
+        expected[(f"s{k}", "vss", "vss"), f"sky130_fd_pr__res_high_po_{degeneration['w']:.2f}".replace(".", "p")] += 1
     expected[("out", "vcas", "cs", "vss"), NFET] += cascode["nf"]
     assert Counter((nodes, model) for _, nodes, model, _ in devices) == expected
 
