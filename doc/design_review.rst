@@ -135,9 +135,9 @@ Where the test or run comes with a later build step (architecture, Build order),
      - The prediction adds the dVt and dbeta terms as independent, which gave 0.386 % for that unit. The sizing script measures the chosen unit in a 40-unit Monte Carlo under both model sets and prints it beside the prediction.
      - ``make sizing`` (0.347 % predicted, 0.344 % measured under ``tt_mm``), and rows ``units_mismatch1`` to ``units_mismatch3``.
    * - 25
-     - The vcas window from the sweep tables put the least simulated source margin of a chosen unit at 42.2 mV in one run and 49.9 mV in the committed one, under the 50 mV it was set for.
+     - The vcas window from the sweep tables put the least simulated source margin of a kept unit at 42.2 mV in one run and 49.9 mV in the committed one, under the 50 mV it was set for.
      - degrades margin, and fails ``unit_source_margin``
-     - The confirming runs move the window up in 5 mV steps until every simulated margin reaches 50 mV, and repeat the runs. The window moved up by 5 mV in the committed run.
+     - The confirming runs move the window up in 5 mV steps until every simulated margin reaches 50 mV, and repeat the runs. In the committed run the first kept unit's window moved up by 5 mV, and the chosen unit needed no move.
      - ``make sizing`` (confirming runs) and row ``unit_source_margin`` (52.3 mV at ss_hot).
    * - 26
      - At sizes other than those of build step 1 the current cell broke. Below l = 0.26 um the cascode's gate contacts alternate between the rows, and the single vcas bar shorted vcas to the cascode drain. With an odd finger count the last drain stripe was left off the output strap. A met2 riser could land beside a via and not on it (met2.2), and a via snapped to a met2 track could push its met1 onto the gate contacts (met1.2).
