@@ -8,6 +8,7 @@ __all__ = ["PlacementError", "common_centroid", "interdigitated", "centroid", "c
            "GAP_X", "GAP_Y"]
 
 # spacing between leaf bounding boxes (nm): across columns, and between rows
+# (the current cell keeps its columns and rows apart by the same)
 GAP_X = 400
 GAP_Y = 1200
 

@@ -422,8 +422,8 @@ def footprint_area(leaves):
     """Drawn area of a set of leaves in um2, each in a slot of its bounding box plus the placer's gaps."""
     total = 0.0
     for item, count in leaves:
-        width, height = item.bbox[1]
-        total += count * (width + placers.GAP_X) * (height + placers.GAP_Y) * 1e-6
+        width, height = placers.slot([item])
+        total += count * width * height * 1e-6
     return total
 
 

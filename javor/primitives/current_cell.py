@@ -3,13 +3,14 @@ import math
 import numpy as np
 from laygo2.object.database import Design
 
+from javor import placers
 from javor.leaf import leaf
 from javor.primitives import draw, guard_ring
 from javor.tech import sky130a
 
-# spacing between bounding boxes: across columns, and between the rows
-COLUMN_GAP = 400
-ROW_GAP = 1200
+# spacing between bounding boxes, the placers' own
+COLUMN_GAP = placers.GAP_X
+ROW_GAP = placers.GAP_Y
 
 # The middle of the source row lies over 15 um from the ring, so a P+ tap
 # strip runs between the resistors and the sources, tied through li1 only
