@@ -1,16 +1,24 @@
 import argparse
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
 
 from javor.tech import sky130a
 
-__all__ = ["NetlistError", "device_model", "render", "render_block", "read_sizes"]
+__all__ = ["NetlistError", "Element", "device_model", "render", "render_block", "read_sizes", "subcircuit"]
 
 TEMPLATE_SUFFIX = ".spice.j2"
 
+
+@dataclass(frozen=True)
+class Element:
+    name: str
+    nodes: tuple
+    model: str
+    values: dict
 
 
 class NetlistError(RuntimeError):
@@ -59,6 +67,39 @@ def _environment(block):
     )
     environment.filters["number"] = _number
     return environment
+
+
+def subcircuit(text, cell):
+    """The ports and the element lines of one subcircuit of a rendered netlist.
+
+    Each element is a name, its nodes, its model (or subcircuit) and its
+    name=value parameters, numbers as floats.
+    """
+    lines = [line.split() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    start = next((index for index, words in enumerate(lines)
+                  if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell), None)
+    if start is None:
+        raise NetlistError(f"no subcircuit {cell} in the netlist")
+    ports = [word for word in lines[start][2:] if "=" not in word]
+    elements = []
+    for words in lines[start + 1:]:
+        if words[0].lower() == ".ends":
+            return ports, elements
+        if words[0].startswith(("+", ".")):
+            raise NetlistError(f"{cell}: cannot read the line {' '.join(words)!r}")
+        plain = [word for word in words[1:] if "=" not in word]
+        values = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=", 1)
+                try:
+                    values[key] = float(value)
+                except ValueError:
+                    raise NetlistError(f"{cell}: {words[0]} has a parameter {word!r} that is not a number") from None
+        if len(plain) < 2:
+            raise NetlistError(f"{cell}: {words[0]} has no nodes")
+        elements.append(Element(words[0], tuple(plain[:-1]), plain[-1], values))
+    raise NetlistError(f"subcircuit {cell} has no .ends")
 
 
 def render(block, cell, sizes=None):

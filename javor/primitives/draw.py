@@ -1,7 +1,7 @@
 import itertools
 
 import numpy as np
-from laygo2.object.physical import Pin, Rect
+from laygo2.object.physical import Instance, Pin, Rect
 
 from javor.tech import sky130a
 
@@ -75,3 +75,14 @@ def place(design, grid, leaf, name, xy, mirror=False):
         xy = xy + [leaf.bbox[1][0], 0]
     design.place(inst=instance, grid=grid, mn=grid.mn(xy))
     return instance
+
+
+def extent(design):
+    """Bounding box of every rectangle and instance of a design, in nm."""
+    boxes = [np.asarray(item.bbox if isinstance(item, Instance) else item.xy)
+             for item in design.elements.values() if isinstance(item, (Instance, Rect))]
+    if not boxes:
+        raise ValueError(f"{design.name} holds no shapes")
+    lower = np.min([np.min(box, axis=0) for box in boxes], axis=0)
+    upper = np.max([np.max(box, axis=0) for box in boxes], axis=0)
+    return [[int(lower[0]), int(lower[1])], [int(upper[0]), int(upper[1])]]

@@ -60,7 +60,11 @@ def n_ring(design, bbox, net="vdd", clearance=CLEARANCE, label=True):
     return ring(design, bbox, "n", net, clearance + NWELL_ENCLOSURE, label)
 
 
-def ring(design, bbox, kind, net, clearance, label):
+def ring(design, bbox, kind, net, clearance, label, metal=True):
+    """Draw a closed tap ring around bbox; return the tap's outer box.
+
+    Without metal the ring stops at li1, so that met1 wires can cross it.
+    """
     (x0, y0), (x1, y1) = outline(bbox, clearance)
     tap, contact = TAPS[kind]
     shapes = []
@@ -72,12 +76,13 @@ def ring(design, bbox, kind, net, clearance, label):
     li = (x0 + LI_OFFSET, y0 + LI_OFFSET, x1 - LI_OFFSET, y1 - LI_OFFSET)
     shapes += [("locali", xy) for xy in frame(*li, LI_WIDTH)]
     shapes += [(contact, xy) for xy in sides(*li, LI_WIDTH, CONTACT_INSET)]
-    shapes += [("viali", xy) for xy in sides(*li, LI_WIDTH, CONTACT_INSET)]
     met1 = (x0 + MET1_OFFSET, y0 + MET1_OFFSET, x1 - MET1_OFFSET, y1 - MET1_OFFSET)
-    shapes += [("metal1", xy) for xy in frame(*met1, MET1_WIDTH)]
+    if metal:
+        shapes += [("viali", xy) for xy in sides(*li, LI_WIDTH, CONTACT_INSET)]
+        shapes += [("metal1", xy) for xy in frame(*met1, MET1_WIDTH)]
     for layer, xy in shapes:
         design.append(Rect(xy=xy, layer=[layer, "drawing"]))
-    if label:
+    if label and metal:
         # the label sits in a corner, clear of the contacts, so it stays on met1
         corner = [[met1[0], met1[1]], [met1[0] + MET1_WIDTH, met1[1] + MET1_WIDTH]]
         design.append(Pin(xy=corner, layer=["metal1", "pin"], netname=net, name=net))
