@@ -3,12 +3,12 @@ Testbenches
 
 Every testbench is a plain ngspice deck with a title line under ``blocks/BLOCK/benches/``. signoff runs it on the extracted netlist of the block at each corner of the locked specification, and judges each figure the deck prints. Each measurement (settling, crossing, spread, averaging) lives in an include file that a test deck also runs on piecewise-linear waveforms with known answers.
 
-Only the DAC core testbenches are built. The DAC testbenches come with build step 3 of the architecture (Build order), and the bandgap testbenches with build step 6.
+Only the DAC core and retiming testbenches are built. The DAC testbenches come with build step 3 of the architecture (Build order), and the bandgap testbenches with build step 6.
 
 DAC core
 --------
 
-``dac_core`` holds the three unit current cells of the DAC and the replica segment of its bias. Each unit is ten source segments on res_high_po degeneration, a cascode and a switch pair, and the three units share outp and outn. Its schematic is rendered by ``make netlists`` into ``build/netlist/dac_core.spice``, and signoff supplies the cell itself to both testbenches.
+``dac_core`` holds the three unit current cells of the DAC and the replica segment of its bias. Each unit is ten source segments on res_high_po degeneration, a cascode and a switch pair, and the three units share outp and outn. Its schematic is rendered by ``make netlists`` into ``build/netlist/dac_core.spice``, and signoff supplies the cell itself to every testbench.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ DAC core
 Bias stand-in
 ~~~~~~~~~~~~~
 
-Both testbenches bias the core from ``bias_standin``, which ``make netlists`` renders from ``blocks/dac/bias_standin.spice.j2`` into ``build/netlist/bias_standin.spice`` with the sizes of ``blocks/dac/sizing.toml``. It contains a single cascode of a tenth of a unit's total cascode width, with its drain on vb, its gate on vcas and its source on rep. An ideal 10 uA from vdd into vb, which is one segment's current, therefore flows through the stand-in cascode into the replica segment of the core. The replica is diode-connected through the cascode, so vb settles where the replica carries 10 uA, which sets every unit to its full current, and the replica source sees the Vds of a unit segment. The testbenches hold no device sizes of their own.
+The core and matching testbenches bias the core from ``bias_standin``, which ``make netlists`` renders from ``blocks/dac/bias_standin.spice.j2`` into ``build/netlist/bias_standin.spice`` with the sizes of ``blocks/dac/sizing.toml``. It contains a single cascode of a tenth of a unit's total cascode width, with its drain on vb, its gate on vcas and its source on rep. An ideal 10 uA from vdd into vb, which is one segment's current, therefore flows through the stand-in cascode into the replica segment of the core. The replica is diode-connected through the cascode, so vb settles where the replica carries 10 uA, which sets every unit to its full current, and the replica source sees the Vds of a unit segment. The testbenches hold no device sizes of their own.
 
 vcas is an ideal VCVS above vb, in place of the second replica branch of the bias block. Ideal elements are allowed only in testbenches. The offset spans the window that the bias block must deliver, which the ``[bias]`` section of ``sizing.toml`` gives as ``vcas_offset_min`` and ``vcas_offset_max``. The subcircuit parameter ``high`` selects the end, 0 (the default) for the low end and 1 for the high end.
 
@@ -82,6 +82,62 @@ The error of unit k is (I_k - mean) / mean * 100 * sqrt(3/2), with the mean take
      - each unit current against the mean of the three
      - ``core_mismatch1`` to ``core_mismatch3``, 3 sigma about the mean within -1.05 to 1.05 %
 
+Bias testbench
+~~~~~~~~~~~~~~
+
+``blocks/dac/benches/bias.sp`` runs ``dac_core`` on the bias block ``dac_bias`` in place of the stand-in. ``make netlists`` renders the block from ``blocks/dac/dac_bias.spice.j2`` with the ``[bias_branch]`` section of ``sizing.toml``, and signoff supplies both cells. An ideal 10 uA from vdd drives the iref pin, which is also the core's vb. The bias block takes vdd through a 0 V source (``vmeter``), so its own current is read apart from iref. outp is driven at 0.6 V and outn at 0.9 V.
+
+The first operating point, with every unit on outn, gives the bias figures. Three more follow, each with one unit steered to outp by static gates as in the matching testbench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Method
+   * - ``vb_v``
+     - voltage of the iref pin
+   * - ``vcas_v``
+     - voltage of the cascode gates
+   * - ``vcas_offset_v``
+     - vcas less vb, for the window of the ``[bias]`` section
+   * - ``supply_ua``
+     - current in ``vmeter``
+   * - ``unit_ua``
+     - current into outp with unit k alone on outp, printed in unit order
+   * - ``margin_mv``
+     - Vds of unit k's source segments less their Vdsat, with unit k alone on outp, printed in unit order
+   * - ``cascode_mv``
+     - Vds of unit k's cascode less its Vdsat, with unit k alone on outp at 0.6 V, printed in unit order
+
+Devices are renumbered in the extracted netlist, so a segment's Vdsat cannot be read in the core. The testbench therefore holds a probe nfet of the source segment's size and one of a cascode finger's size for each unit, from ``build/netlist/probes.spice``, which ``make netlists`` renders from ``blocks/dac/probes.spice.j2`` with the sizes of ``sizing.toml``. Each probe has its source on vss and its gate, drain and body set by ideal sources from the probed nets, v(iref), v(xcore.sk) and v(xcore.csk) for the segment and v(vcas), v(xcore.csk) and v(xcore.comk) for the cascode, so that it sees the device's Vgs, Vds and Vsb. The probes draw no current from the core. On the schematic the probe's Vdsat equals that of the unit's segment to six digits at every corner. The nets s1 to s3 (the tops of the units' degeneration), cs1 to cs3 and com1 to com3 are labelled in the layout of ``dac_core``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Row (stretch, every corner)
+     - Figure
+     - Bound
+   * - ``bias_iref_pin``
+     - ``vb_v``
+     - 0.6 to 1.2 V, the compliance of the bandgap's bias output
+   * - ``bias_vcas_window``
+     - ``vcas_offset_v``
+     - 0.345 to 0.425 V, the ``[bias]`` window of ``sizing.toml``
+   * - ``bias_unit_current``
+     - ``unit_ua``
+     - 98 to 102 uA
+   * - ``bias_source_margin``
+     - ``margin_mv``
+     - at least 50 mV
+   * - ``bias_cascode_margin``
+     - ``cascode_mv``
+     - at least 0 mV, the cascode saturated
+   * - ``bias_supply``
+     - ``supply_ua``
+     - at most 30 uA
+
 Tests
 ~~~~~
 
@@ -91,7 +147,7 @@ The rout method reads 1000 kOhm on an ideal 1 MOhm resistor, as the hand calcula
 
 The settling method runs on piecewise-linear currents with the edge at 115 ps. A rising and a falling ramp settle at the hand-calculated 84 ps, and two ramps settle at 121 ps and 119 ps, just past and just inside the 120 ps bound. A current that enters the band and rings back out is timed from its last entry (335 ps), as is a falling current that undershoots the band (135 ps). A missing current vector, a constant current and a current still outside the band at the end of the window each end the run with an error.
 
-Both testbenches also run whole on ``tests/cases/benches/core_ideal.sp``, which replaces the stand-in and the core with ideal elements. There, unit k sinks a set current plus v(outp)/r_k into outp, scaled by its swp gate over vdd raised to a power p_k, and r_k and p_k take different values at the two ends of the window.
+The core and matching testbenches also run whole on ``tests/cases/benches/core_ideal.sp``, which replaces the stand-in and the core with ideal elements. There, unit k sinks a set current plus v(outp)/r_k into outp, scaled by its swp gate over vdd raised to a power p_k, and r_k and p_k take different values at the two ends of the window.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +160,146 @@ Both testbenches also run whole on ``tests/cases/benches/core_ideal.sp``, which 
    * - ``core_mismatch.sp``
      - with currents of 99, 100 and 101.5 uA in two orders, the errors agree with the formula evaluated in the test
 
-The rendered ``bias_standin`` is checked against ``sizing.toml`` for a cascode of one segment's share of the width between vb and rep and for the vcas window, and the rendered ``dac_core`` for a single replica segment with its drain on rep. Both testbenches must instantiate ``dac_core`` as ``xdut`` with the ports of the cell in ``signoff/dac.toml``, neither may contain a device size, and the 10 uA of iref must equal the unit current over the number of segments.
+The rendered ``bias_standin`` is checked against ``sizing.toml`` for a cascode of one segment's share of the width between vb and rep and for the vcas window, and the rendered ``dac_core`` for a single replica segment with its drain on rep. The core and matching testbenches must instantiate ``dac_core`` as ``xdut`` with the ports of the cell in ``signoff/dac.toml``, neither may contain a device size, and the 10 uA of iref must equal the unit current over the number of segments.
+
+The bias testbench runs whole on ``tests/cases/benches/bias_ideal.sp``, where the bias block passes iref into a 70 kOhm replica and sets vcas a given offset above it, each unit sinks a set current into outp and holds its s and cs nets at set voltages, and the probe nfet is a level 1 device. vb reads 0.7 V, the offset and supply current read their set values, and each margin, of the segment and of the cascode, equals the set Vds less the level 1 Vdsat, which is Vgs less the threshold with its body term. For unit 2 the hand calculation gives 34.4 mV (Vgs 0.58 V, threshold 0.434 V, Vds 0.18 V). The testbench must instantiate ``dac_bias`` and ``dac_core`` with the ports of the cells, iref must carry one segment's current, and each probe must be an instance of the rendered probe of the source segment or of a cascode finger, whose size and model follow ``sizing.toml``.
+
+DAC retiming
+------------
+
+``dac_retiming`` holds the three retimers of the DAC, ``xretimer1`` to ``xretimer3``, on one clk. Each retimer takes one bit of t[2:0] into a master latch that is transparent while clk is low, evaluates it at the rising edge in two complementary precharged latches, and drives the two switch gates of its unit from a set/reset hold stage, so that both gates hold for the whole period. Each retimer inverts clk locally, and the inverter output is the net ``clkb``. signoff supplies ``dac_retiming`` and ``switch_pair`` to the testbench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Port
+     - Connection in the testbench
+   * - clk
+     - ideal 500 MHz pulse from 0 to vdd with 30 ps edges, rising 50 % points at 1 ns + k * 2 ns
+   * - t0 to t2
+     - one ideal source, the same bit on all three
+   * - swp1 to swp3, swn1 to swn3
+     - the gates of one ``switch_pair`` each, with com sunk by an ideal 100 uA to vss and outp and outn held at 0.9 V by ideal sources
+   * - vdd
+     - ideal source at the supply of the corner
+   * - vss
+     - ground
+
+Retiming testbench
+~~~~~~~~~~~~~~~~~~
+
+``blocks/dac/benches/retiming.sp`` runs one transient to 19 ns with a maximum step of 1 ps. The bit on t0 to t2 is 0, 0, 1, 1, 0, 1, 0, 1, 0 at the nine rising edges from 1 to 17 ns. Each code is complete 200 ps before the 50 % point of its edge at the pin and is replaced by its complement 100 ps after it, with 30 ps edges timed at their 50 % points. The first two edges bring the gates out of the state in which the transient starts, the repeated 1 at 7 ns must leave them alone, and every edge from 9 ns on switches them. The switching edges are therefore those at 5, 9, 11, 13, 15 and 17 ns. The testbench saves only the six gate voltages, the three ``clkb`` nets and the current of the vdd source.
+
+``insertion_ps``, ``delay_ps``, ``crossing_v`` and ``hold_mv`` are printed three times each, in retimer order, and ``spread_ps`` and ``supply_ma`` once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Figure
+     - Method
+     - Row
+   * - ``insertion_ps``
+     - from the 50 % point of the rising clk edge at the pin to the 50 % point of the falling ``clkb`` of the retimer (``edge.inc``), largest over the nine edges
+     - ``retiming_insertion``, at most 30 ps at every corner
+   * - ``delay_ps``
+     - from the 50 % point of the clk edge at the pin to the zero crossing of swp minus swn (``crossing.inc``), largest over the six switching edges in both directions
+     - ``retiming_delay``, at most 200 ps at every corner
+   * - ``crossing_v``
+     - mean of swp and swn at that crossing, lowest over the six switching edges
+     - ``retiming_crossing``, bound not yet set
+   * - ``hold_mv``
+     - largest deviation of the high gate from vdd and of the low gate from 0 (``hold.inc``), worse of the window from 5.4 to 9 ns (the repeated 1) and the window from 13.4 to 15 ns (an alternating 0)
+     - ``retiming_hold``, at most 100 mV at every corner
+   * - ``spread_ps``
+     - latest less earliest crossing instant of the three retimers at one edge (``spread.inc``), largest over the six switching edges
+     - ``retiming_spread``, at most 10 ps in each of 30 mismatch samples at tt
+   * - ``supply_ma``
+     - mean current out of the vdd source over 10.5 to 14.5 ns (``mean.inc``)
+     - ``retiming_supply``, at most 0.55 mA at every corner
+
+PLACEHOLDER: the bound of ``retiming_crossing`` is to be filled in by the lead.
+
+Each crossing is searched from the falling clock edge 1 ns before its rising edge to the next rising edge, 2 ns after it. A gate pair that switches back inside that window, as a return-to-zero stage would at the falling edge, crosses twice, so the measurement ends the run instead of printing a figure. The hold windows open 400 ps after an edge, which leaves the delay bound and the gate edges behind, and close at the next rising edge. Each therefore holds a falling clock edge with the complement of the code on t, where a leaking retimer would move its gates.
+
+The supply current is read in the vdd source, unlike in the DAC testbenches. The tails of the loads are sunk to vss and fed from the held outputs, so the figure holds the retimers and the gate charge of the switch pairs and nothing else. The window is two whole periods of the alternating code, with one rising and one falling switch of every gate, and both of its ends fall where clk is low and t is quiet.
+
+Measurements
+~~~~~~~~~~~~
+
+The testbench takes each figure from an include file that the caller feeds with vectors and scalars of the include's own prefix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - Include
+     - Inputs
+     - Result
+     - Ends the run on
+   * - ``crossing.inc``
+     - ``cross_t``, ``cross_p``, ``cross_n``, ``cross_ref``, ``cross_from``, ``cross_to``
+     - ``cross_ps``, from ``cross_ref`` to the zero crossing of p minus n in the window, and ``cross_v``, the mean of p and n at that instant
+     - no crossing or more than one in the window
+   * - ``edge.inc``
+     - ``edge_t``, ``edge_v``, ``edge_level``, ``edge_sense`` (1 rising, -1 falling), ``edge_ref``, ``edge_from``, ``edge_to``
+     - ``edge_ps``, from ``edge_ref`` to the first crossing of ``edge_level`` in that direction in the window
+     - a direction other than 1 or -1, or no crossing in that direction
+   * - ``hold.inc``
+     - ``hold_t``, ``hold_p``, ``hold_n``, ``hold_vdd``, ``hold_from``, ``hold_to``
+     - ``hold_mv``, the largest deviation in the window of the higher gate from ``hold_vdd`` and of the lower gate from 0, with the higher gate taken at ``hold_from``
+     - equal gates at ``hold_from``, or gates that swap inside the window
+   * - ``mean.inc``
+     - ``mean_t``, ``mean_y``, ``mean_from``, ``mean_to``
+     - ``mean_value``, the time-weighted mean in the window
+     - nothing beyond the common checks
+   * - ``spread.inc``
+     - ``spread_instants``, in seconds
+     - ``spread_ps``, the latest less the earliest instant
+     - fewer than two instants
+
+Every include except ``spread.inc`` also ends the run on a missing input, vectors of unequal length, a time vector out of order, or a window that is reversed or reaches outside the run. An error prints a line that starts with ``Error:`` and the name of the include, and the run ends with ``quit 1``, so no figure is printed. Each include clears its own result first, so a result left from an earlier call is never printed in place of a new one.
+
+Waveforms are taken as linear between time points, as ngspice interpolates them. Crossings are placed by linear interpolation, and the extremes that ``hold.inc`` looks for lie on time points or on the ends of the window.
+
+Tests
+~~~~~
+
+Each include is tested on decks under ``tests/cases/benches/`` that run it on piecewise-linear waveforms, with the clock edge at 1 ns.
+
+The crossing method reads 199 ps and 201 ps on symmetric 30 ps ramps, either side of the 200 ps bound, and 115 ps on a pair that switches the other way. A pair whose falling gate is twice as slow as its rising gate crosses at 1.2 V and 120 ps (0.06 u = 1.8 - 0.03 u at u = 20 ps), and two pairs that swing between 0.01 and 1.81 V and between -0.01 and 1.79 V cross at 0.91 V and 0.89 V. Those two straddle half the supply, which stands in for the crossing-level bound until it is set. A glitch through zero and back and a pair that switches and returns inside the window each cross twice and end the run, as do a window without a crossing, a missing or short gate vector, a missing clock edge, a reversed window and a window past the end of the run.
+
+The edge method reads 29 ps and 31 ps on falling 30 ps edges, either side of the 30 ps bound, and 110 ps where a rising ramp from 1100 ps passes a third of the swing. On a signal that falls twice it takes the first crossing (29 ps), or the second when the window opens after the first (315 ps), and after a rising crossing it takes the falling one (115 ps). A signal that only rises, searched for a falling crossing, ends the run, as do a direction of 0, a missing or short signal vector, a missing level, and a window that starts before the run or is reversed.
+
+The hold method reads 99 mV and 101 mV on a drooping high gate, either side of the 100 mV bound. A high gate 80 mV down with the low gate 30 mV up, and the reverse, both read 80 mV. With n as the high gate, 60 mV over the supply, and p 40 mV under ground, it reads 60 mV. A window that closes at 1.1 ns partway down a droop of 0.2 V/ns from 0.5 ns reads 120 mV, and ignores a larger deviation after the window. Gates that swap inside the window and gates at one level where it opens end the run, as do a missing or short gate vector, a missing supply level and a window that is reversed or ends after the run.
+
+The averaging method reads 1.19 mA and 1.21 mA, either side of the 1.2 mA bound of ``supply_current``, on 1 mA with two triangles of 0.4 ns base and 1.9 or 2.1 mA peak in two 2 ns periods. A ramp of 1 mA/ns averaged over 0.5 to 1.5 ns with 0.3 ns steps reads its value at 1 ns, 1 mA. A missing or short current vector, a missing window end and a window that is reversed or ends after the run each end the run.
+
+The spread method reads 9 ps and 11 ps, either side of the 10 ps bound, and 7 ps with the earliest instant first and with it last. A single instant or none ends the run.
+
+The testbench also runs whole on ``tests/cases/benches/retiming_ideal.sp``, whose retimers play set waveforms on ``clkb`` and the gates and draw set currents from vdd. The gate waveforms follow the code sequence of the testbench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Figure
+     - Expected result on the ideal retimers
+   * - ``insertion_ps``
+     - 28, 25 and 22 ps, the largest at one edge of retimer 1, at every edge of retimer 2 and at the first edge of retimer 3
+   * - ``delay_ps``
+     - 180, 190 and 170 ps, the largest at the third, the first and the last switching edge
+   * - ``crossing_v``
+     - 0.72, 0.9 and 1.08 V, that is 1.8 V times the falling ramp over the sum of both ramps (20 / 50 at one edge, 30 / 60 and 30 / 50)
+   * - ``hold_mv``
+     - 40, 60 and 35 mV, the worst in the repeated code, in the alternating period and alike in both, with a 300 mV droop outside both windows ignored
+   * - ``spread_ps``
+     - 40 ps, from crossings at 150, 190 and 155 ps after the edge at 5 ns
+   * - ``supply_ma``
+     - 0.85 mA, from 0.2, 0.3 and 0.25 mA and 200 fC at each of the two edges in the 4 ns window
+
+A glitch that takes retimer 3's gates across each other and back at 14.6 ns ends the run in ``crossing.inc``. The test also reads the clk and t sources back from the testbench and checks every edge of t against the setup and hold rule, and checks that only the retimers and the supply source sit on vdd, with each load's tail sunk to vss.
 
 DAC
 ---

@@ -25,7 +25,7 @@ Ports
    * - vss
      - ground, the sources' degeneration resistors and the P+ guard ring
 
-The drain nets of the units' segments (cs1 to cs3) are labelled in the top cell as well, for the placement checker and for probes.
+The drain nets of the units' segments (cs1 to cs3), their shared source nets at the top of the degeneration (s1 to s3) and the cascodes' drains (com1 to com3) are labelled in the top cell as well, for the placement checker and for the probes of the bias testbench.
 
 Floorplan
 ---------

@@ -76,7 +76,19 @@ Primitives
      - one-finger source segments on a common-centroid pattern, over a row of their degeneration resistors drawn by one generator call with as many bars as the row has places, the bars given to the devices by the interdigitated placer with a dummy at each end. Each row of segments carries met2 tracks under the gate contacts, one for the gates, one for each device's drains, one for each device's sources and one for vss. Each device's drains and sources are joined on their own vertical met3 line, which lands on the row tracks with a via2, and the source lines run on down to the device's track over the resistor heads. A dummy has its gate, source and drain joined in met1 over the top of the device and tied to its row's vss track, which runs on to the guard ring. P+ tap strips lie under the array and between its rows, and the resistor bottoms share one met1 rail.
    * - P+ and N+ guard rings
      - ``javor.primitives.guard_ring``
-     - a closed tap ring 0.41 um wide, contacted to li1 and met1, with the contacts kept 0.5 um from the corners. The N+ ring lies in an nwell that covers it and what it encloses.
+     - a closed tap ring 0.41 um wide, contacted to li1 and met1, with the contacts kept 0.5 um from the corners. The N+ ring lies in an nwell that covers it and what it encloses. With ``metal=False`` the ring stops at li1, so that met1 wires can cross it.
+   * - device rows
+     - ``javor.primitives.rows``
+     - one-finger transistors and one-bar resistors in rows, each row in a guard ring of its own kind (P+ around nfets, N+ in an nwell around pfets) and the rings stacked with a routing channel between each two. See below.
+
+Device rows
+~~~~~~~~~~~
+
+``draw_rows(design, grid, groups, ports)`` draws the latches and the bias block, cells of a few tens of devices with many nets. ``groups`` lists the rings from the bottom up, each holding one row, or two rows that face each other across a channel inside the ring. Each device is placed in a column, as wide as the widest leaf in it plus 0.9 um, so that one column pitch holds the same device position in every row. Every transistor has its gate contact on one side of the row, chosen by the row, and its source and drain leave on the other side. A resistor's bottom contact leaves downwards and its top contact upwards.
+
+Every terminal reaches the channel on its side on a 0.14 um met1 column, which ends on a via1 to a met2 track of its net. Tracks lie at a pitch of 0.46 um and are 0.28 um tall, as tall as the via pads on them. Tracks are given by the left-edge rule, under the order that columns impose: a column from below that lies within 0.4 um of a column of another net from above must end on a lower track. A channel whose columns would have to lie both above and below each other is refused with the nets named, and the devices must then be reordered. A net in more than one channel, or one that leaves the cell, climbs on a met3 trunk in one of two lanes 0.315 um either side of a column boundary. Two trunks share a lane only where their spans of channels do not meet.
+
+The rings are drawn without met1, so that columns cross them. A supply terminal that crosses its own ring (vss for an nfet, vdd for a pfet) lands on the ring's li1 with an mcon. Inside a ring of two rows the ring's supply has a track of its own, tied to both sides of the ring. vss runs on a met3 trunk over the left sides of the P+ rings and vdd over the right sides of the N+ rings, each joined to every ring of its kind. A supply that would reach a ring of the other kind, or a channel outside its ring, is refused.
 
 Placers
 -------

@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -16,6 +17,15 @@ CASES = ROOT / "tests" / "cases" / "benches"
 BENCHES = BLOCK / "benches"
 INCLUDE = re.compile(r"(?m)^\s*\.include\s+(\S+)")
 STANDIN = "../../../build/netlist/bias_standin.spice"
+PROBES = "../../../build/netlist/probes.spice"
+
+# bounds of the retiming rows, in the units that the testbench prints
+DELAY_BOUND = 200
+INSERTION_BOUND = 30
+HOLD_BOUND = 100
+SPREAD_BOUND = 10
+# half the supply, until the crossing-level row is given its own bound
+CROSSING_LEVEL = 0.9
 
 
 def run_deck(deck, tmp_path):
@@ -54,11 +64,17 @@ def figure(name, deck, tmp_path):
     return figures(CASES / deck, [name], tmp_path)[0]
 
 
+def limit(name):
+    with open(ROOT / "signoff" / "dac.limits.toml", "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    return next(row for row in rows if row["name"] == name)
+
+
 def assert_fails(deck, include, tmp_path):
     code, log = run_deck(CASES / deck, tmp_path)
     assert code != 0, log
     assert re.search(rf"(?m)^Error: {include}", log), log
-    assert not re.search(r"(?m)^\w+_(kohm|ps)\s*=", log), log
+    assert not re.search(r"(?m)^\w+\s*=\s*\S+\s*$", log), log
 
 
 # rout.inc
@@ -128,13 +144,191 @@ def test_broken_settling_fails_the_run(deck, message, tmp_path):
     assert_fails(deck, rf"settle\.inc {message}", tmp_path)
 
 
+# crossing.inc, with the clock edge at 1 ns and the window from 1 to 2 ns
+
+@pytest.mark.parametrize("deck, delay, level", [
+    # symmetric 30 ps ramps meet halfway, at 0.9 V
+    ("crossing_199ps.sp", 199, 0.9),
+    ("crossing_201ps.sp", 201, 0.9),
+    ("crossing_fall.sp", 115, 0.9),
+    # 0.06 u = 1.8 - 0.03 u at u = 20 ps, 0.06 * 20 = 1.2 V
+    ("crossing_high.sp", 120, 1.2),
+    # swings of 0.01 to 1.81 V and -0.01 to 1.79 V
+    ("crossing_level_above.sp", 115, 0.91),
+    ("crossing_level_below.sp", 115, 0.89),
+])
+def test_crossing(deck, delay, level, tmp_path):
+    found = figures(CASES / deck, ["cross_ps", "cross_v"], tmp_path)
+    assert found == pytest.approx([delay, level], rel=1e-6)
+
+
+def test_crossing_bounds_lie_between_the_close_cases(tmp_path):
+    assert figure("cross_ps", "crossing_199ps.sp", tmp_path) < DELAY_BOUND
+    assert figure("cross_ps", "crossing_201ps.sp", tmp_path) > DELAY_BOUND
+    assert figure("cross_v", "crossing_level_above.sp", tmp_path) > CROSSING_LEVEL
+    assert figure("cross_v", "crossing_level_below.sp", tmp_path) < CROSSING_LEVEL
+
+
+@pytest.mark.parametrize("deck, message", [
+    ("crossing_glitch.sp", "found 2 zero crossings"),
+    ("crossing_return.sp", "found 2 zero crossings"),
+    ("crossing_none.sp", "found no zero crossing"),
+    ("crossing_no_gate.sp", "needs cross_t, cross_p and cross_n"),
+    ("crossing_short_gate.sp", "needs cross_t, cross_p and cross_n"),
+    ("crossing_no_reference.sp", "needs cross_ref, cross_from and cross_to"),
+    ("crossing_window_reversed.sp", "needs cross_from before cross_to"),
+    ("crossing_window_late.sp", "needs cross_from before cross_to"),
+])
+def test_broken_crossing_fails_the_run(deck, message, tmp_path):
+    assert_fails(deck, rf"crossing\.inc {message}", tmp_path)
+
+
+# edge.inc, with the clock edge at 1 ns
+
+@pytest.mark.parametrize("deck, expected", [
+    # 50 % points of 30 ps falling edges at 1029 and 1031 ps
+    ("edge_29ps.sp", 29),
+    ("edge_31ps.sp", 31),
+    # 0.6 V a third of the way up a 30 ps ramp from 1100 ps, at 1110 ps
+    ("edge_rise.sp", 110),
+    # falls at 1029 ps and again at 1315 ps: the first
+    ("edge_first.sp", 29),
+    # the same signal with the window opened at 1.1 ns: the second
+    ("edge_late_window.sp", 315),
+    # rises at 1015 ps, then falls at 1115 ps
+    ("edge_after_rise.sp", 115),
+])
+def test_edge(deck, expected, tmp_path):
+    assert figure("edge_ps", deck, tmp_path) == pytest.approx(expected, rel=1e-6)
+
+
+def test_insertion_bound_lies_between_the_close_cases(tmp_path):
+    assert figure("edge_ps", "edge_29ps.sp", tmp_path) < INSERTION_BOUND
+    assert figure("edge_ps", "edge_31ps.sp", tmp_path) > INSERTION_BOUND
+
+
+@pytest.mark.parametrize("deck, message", [
+    ("edge_wrong_sense.sp", "found no crossing"),
+    ("edge_bad_sense.sp", "needs edge_sense of 1"),
+    ("edge_no_signal.sp", "needs edge_t and edge_v"),
+    ("edge_short_signal.sp", "needs edge_t and edge_v"),
+    ("edge_no_level.sp", "needs edge_level"),
+    ("edge_window_early.sp", "needs edge_from before edge_to"),
+    ("edge_window_reversed.sp", "needs edge_from before edge_to"),
+])
+def test_broken_edge_fails_the_run(deck, message, tmp_path):
+    assert_fails(deck, rf"edge\.inc {message}", tmp_path)
+
+
+# hold.inc, with a 1.8 V supply and the window from 1 to 2 ns unless the deck says otherwise
+
+@pytest.mark.parametrize("deck, expected", [
+    ("hold_99mv.sp", 99),
+    ("hold_101mv.sp", 101),
+    # high gate 80 mV down and low gate 30 mV up, then the reverse
+    ("hold_high_worse.sp", 80),
+    ("hold_low_worse.sp", 80),
+    # n high and 60 mV over the supply, p 40 mV under ground
+    ("hold_n_high.sp", 60),
+    # 1.8 - 0.2 V/ns * 0.6 ns = 1.68 V where the window ends at 1.1 ns
+    ("hold_clipped.sp", 120),
+])
+def test_hold(deck, expected, tmp_path):
+    assert figure("hold_mv", deck, tmp_path) == pytest.approx(expected, rel=1e-6)
+
+
+def test_hold_bound_lies_between_the_close_cases(tmp_path):
+    assert figure("hold_mv", "hold_99mv.sp", tmp_path) < HOLD_BOUND
+    assert figure("hold_mv", "hold_101mv.sp", tmp_path) > HOLD_BOUND
+
+
+@pytest.mark.parametrize("deck, message", [
+    ("hold_swap.sp", "found the gates swapped"),
+    ("hold_undecided.sp", "found both gates at one level"),
+    ("hold_no_gate.sp", "needs hold_t, hold_p and hold_n"),
+    ("hold_short_gate.sp", "needs hold_t, hold_p and hold_n"),
+    ("hold_no_supply.sp", "needs hold_vdd, hold_from and hold_to"),
+    ("hold_window_late.sp", "needs hold_from before hold_to"),
+    ("hold_window_reversed.sp", "needs hold_from before hold_to"),
+])
+def test_broken_hold_fails_the_run(deck, message, tmp_path):
+    assert_fails(deck, rf"hold\.inc {message}", tmp_path)
+
+
+# mean.inc
+
+@pytest.mark.parametrize("deck, expected", [
+    # 1 mA and two triangles of 0.4 ns base over 4 ns: 1 + 2 * 0.5 * 0.4 * peak / 4
+    ("mean_1p19ma.sp", 1 + 2 * 0.5 * 0.4 * 1.9 / 4),
+    ("mean_1p21ma.sp", 1 + 2 * 0.5 * 0.4 * 2.1 / 4),
+    # a ramp of 1 mA/ns over 0.5 to 1.5 ns, whose mean is its value at 1 ns
+    ("mean_clipped.sp", 1),
+])
+def test_mean(deck, expected, tmp_path):
+    assert figure("supply_ma", deck, tmp_path) == pytest.approx(expected, rel=1e-6)
+
+
+def test_supply_bound_lies_between_the_close_cases(tmp_path):
+    bound = limit("supply_current")["max"]
+    assert figure("supply_ma", "mean_1p19ma.sp", tmp_path) < bound
+    assert figure("supply_ma", "mean_1p21ma.sp", tmp_path) > bound
+
+
+@pytest.mark.parametrize("deck, message", [
+    ("mean_no_current.sp", "needs mean_t and mean_y"),
+    ("mean_short_current.sp", "needs mean_t and mean_y"),
+    ("mean_no_window.sp", "needs mean_from and mean_to"),
+    ("mean_window_late.sp", "needs mean_from before mean_to"),
+    ("mean_window_reversed.sp", "needs mean_from before mean_to"),
+])
+def test_broken_mean_fails_the_run(deck, message, tmp_path):
+    assert_fails(deck, rf"mean\.inc {message}", tmp_path)
+
+
+# spread.inc
+
+@pytest.mark.parametrize("deck, expected", [
+    ("spread_9ps.sp", 9),
+    ("spread_11ps.sp", 11),
+    ("spread_earliest_first.sp", 7),
+    ("spread_earliest_last.sp", 7),
+])
+def test_spread(deck, expected, tmp_path):
+    assert figure("spread_ps", deck, tmp_path) == pytest.approx(expected, rel=1e-6)
+
+
+def test_spread_bound_lies_between_the_close_cases(tmp_path):
+    assert figure("spread_ps", "spread_9ps.sp", tmp_path) < SPREAD_BOUND
+    assert figure("spread_ps", "spread_11ps.sp", tmp_path) > SPREAD_BOUND
+
+
+@pytest.mark.parametrize("deck", ["spread_one.sp", "spread_none.sp"])
+def test_too_few_instants_fail_the_run(deck, tmp_path):
+    assert_fails(deck, r"spread\.inc needs spread_instants", tmp_path)
+
+
 def test_cases_use_the_bench_measurements():
-    for measurement in ("rout", "settle"):
-        for deck in sorted(CASES.glob(f"{measurement}_*.sp")):
+    for measurement in ("rout", "settle", "crossing", "edge", "hold", "mean", "spread"):
+        decks = sorted(CASES.glob(f"{measurement}_*.sp"))
+        assert decks, measurement
+        for deck in decks:
             paths = [(CASES / path).resolve() for path in INCLUDE.findall(deck.read_text())]
             assert paths == [BENCHES / f"{measurement}.inc"], deck.name
     assert INCLUDE.findall((BENCHES / "core.sp").read_text()) == [STANDIN, "rout.inc", "settle.inc"]
     assert INCLUDE.findall((BENCHES / "core_mismatch.sp").read_text()) == [STANDIN]
+    assert INCLUDE.findall((BENCHES / "retiming.sp").read_text()) == [
+        "edge.inc", "crossing.inc", "spread.inc", "hold.inc", "hold.inc", "mean.inc"]
+
+
+@pytest.mark.parametrize("measurement, prefix", [
+    ("crossing", "cross"), ("edge", "edge"), ("hold", "hold"), ("mean", "mean"), ("spread", "spread"),
+])
+def test_measurement_keeps_its_own_names(measurement, prefix):
+    # the testbench runs several measurements on one plot, so none may touch another's vectors
+    lines = [line for line in (BENCHES / f"{measurement}.inc").read_text().splitlines()
+             if line.strip() and not line.startswith("*")]
+    assert lines[0].startswith(f"unlet {prefix}_")
+    assert set(re.findall(r"\b([a-z]+)_[a-z0-9_]+", "\n".join(lines))) == {prefix}
 
 
 # core testbenches on the ideal stand-in and core of core_ideal.sp
@@ -201,6 +395,133 @@ def test_unit_errors(currents, tmp_path):
     mean = sum(units) / 3
     expected = [(unit - mean) / mean * 100 * math.sqrt(3 / 2) for unit in units]
     assert figures(deck, names, tmp_path) == pytest.approx(expected, rel=1e-5)
+
+
+# retiming testbench on the ideal retimers of retiming_ideal.sp
+
+RETIMING_CODES = [0, 0, 1, 1, 0, 1, 0, 1, 0]
+
+
+def ideal_retiming(tmp_path, glitch=0, bench="retiming.sp"):
+    """A retiming testbench on the ideal cells, with a glitch of that many volts in retimer 3."""
+    cells = (CASES / "retiming_ideal.sp").read_text().replace(".param glitch=0", f".param glitch={glitch}")
+    assert f".param glitch={glitch}" in cells
+    (tmp_path / "retiming_ideal.sp").write_text(cells)
+    text = INCLUDE.sub(lambda match: f".include {(BENCHES / match[1]).resolve()}",
+                       (BENCHES / bench).read_text())
+    title, rest = text.split("\n", 1)
+    deck = tmp_path / bench
+    deck.write_text(f"{title}\n.include {tmp_path / 'retiming_ideal.sp'}\n{rest}")
+    return deck
+
+
+def test_ideal_latch_row_is_the_generator_output(tmp_path):
+    done = subprocess.run([sys.executable, str(CASES / "retiming_ideal.py"), str(tmp_path / "ideal.sp")],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "ideal.sp").read_text() == (CASES / "retiming_ideal.sp").read_text()
+
+
+def test_retiming_figures(tmp_path):
+    log = clean_log(ideal_retiming(tmp_path), tmp_path)
+
+    # the latest leaf clock of each retimer: 28 ps at one edge only, 25 ps at all, 22 ps at the first only
+    assert printed(log, "insertion_ps") == pytest.approx([28, 25, 22], rel=1e-6)
+
+    # the latest crossing of each: at the third switching edge, the first and the last
+    assert printed(log, "delay_ps") == pytest.approx([180, 190, 170], rel=1e-6)
+
+    # the lowest level, 1.8 V * f / (r + f): 20 / 50 of it at one edge of retimer 1,
+    # half of it for retimer 2 and 30 / 50 of it at every edge of retimer 3
+    assert printed(log, "crossing_v") == pytest.approx([0.72, 0.9, 1.08], rel=1e-6)
+
+    # the worse of the two windows: the repeated code, the alternating period, and both alike
+    assert printed(log, "hold_mv") == pytest.approx([40, 60, 35], rel=1e-6)
+
+    # crossings at 150, 190 and 155 ps after the edge at 5 ns
+    assert printed(log, "spread_ps") == pytest.approx([40], rel=1e-6)
+
+    # 0.2 + 0.3 + 0.25 mA, and 200 fC at each of the two edges in 4 ns
+    assert printed(log, "supply_ma") == pytest.approx([0.75 + 2 * 200e-15 / 4e-9 * 1e3], rel=1e-6)
+
+
+def test_spread_testbench_on_the_ideal_cells(tmp_path):
+    deck = ideal_retiming(tmp_path, bench="retiming_spread.sp")
+    log = clean_log(deck, tmp_path)
+
+    # crossings at 150, 190 and 155 ps after the edge at 5 ns, and 150, 160 and 155 ps at 9 ns
+    assert printed(log, "spread_ps") == pytest.approx([40], rel=1e-6)
+
+
+def test_spread_stimulus_is_the_start_of_the_retiming_stimulus():
+    full = source_points((BENCHES / "retiming.sp").read_text(), "vt")
+    short = source_points((BENCHES / "retiming_spread.sp").read_text(), "vt")
+    assert short == full[:len(short)]
+    assert short[-1][0] > 9000
+
+
+def test_retiming_glitch_fails_the_run(tmp_path):
+    code, log = run_deck(ideal_retiming(tmp_path, glitch=1), tmp_path)
+    assert code != 0, log
+    assert re.search(r"(?m)^Error: crossing\.inc found 3 zero crossings", log), log
+    assert not re.search(r"(?m)^\w+\s*=\s*\S+\s*$", log), log
+
+
+def source_points(deck, name):
+    """The time and value pairs of a pwl source, in ps and in units of vdd."""
+    match = re.search(rf"(?ms)^{name} \S+ \S+ pwl\((.*?)\)", deck)
+    assert match, name
+    words = match[1].replace("+", " ").split()
+    scale = {"{vdd}": 1.0, "0": 0.0}
+    return [(float(time.rstrip("p")), scale[value]) for time, value in zip(words[::2], words[1::2])]
+
+
+def test_retiming_stimulus():
+    deck = (BENCHES / "retiming.sp").read_text()
+
+    # clk: 30 ps edges with their 50 % points at 1 ns + k * 2 ns (rising) and 1 ns later (falling)
+    clock = re.search(r"(?m)^vclk clk vss pulse\(0 \{vdd\} (\d+)p (\d+)p (\d+)p (\d+)p 2n\)$", deck)
+    assert clock, deck
+    delay, rise, fall, width = (float(value) for value in clock.groups())
+    assert rise == fall == 30
+    assert delay + rise / 2 == 1000
+    assert rise + width + fall / 2 - rise / 2 == 1000
+
+    # t: each code complete 200 ps before its edge, its complement from 100 ps after it
+    edges = [1000 + 2000 * k for k in range(len(RETIMING_CODES))]
+    level, changes = RETIMING_CODES[0], []
+    for edge, code in zip(edges, RETIMING_CODES):
+        if level != code:
+            changes.append((edge - 200, code))
+        level = 1 - code
+        changes.append((edge + 100, level))
+    expected = [(0.0, float(RETIMING_CODES[0]))]
+    for time, value in changes:
+        expected += [(time - 15, 1.0 - value), (time + 15, float(value))]
+    assert source_points(deck, "vt") == expected
+
+    # the run ends before the rising edge after the last, which the window of the last crossing reaches
+    run = re.search(r"(?m)^tran 1p (\d+)n 0 1p$", deck)
+    assert run and float(run[1]) * 1000 == edges[-1] + 2000
+
+
+def test_retiming_instantiates_the_cells():
+    deck = (BENCHES / "retiming.sp").read_text()
+    ports = "clk t0 t1 t2 swp1 swn1 swp2 swn2 swp3 swn3 vdd vss".split()
+    nets = re.findall(r"(?m)^xdut\s+(.*?)\s+dac_retiming\s*$", deck)
+    assert len(nets) == 1
+    assert nets[0].split() == "clk t t t swp1 swn1 swp2 swn2 swp3 swn3 vdd vss".split()
+    assert len(ports) == len(nets[0].split())
+
+    # one switch pair on each gate pair, its tail sunk to vss, so that no load current reaches vdd
+    for k in (1, 2, 3):
+        assert re.search(rf"(?m)^xload{k} outp outn swp{k} swn{k} com{k} vss switch_pair$", deck)
+        assert re.search(rf"(?m)^itail{k} com{k} vss 100u$", deck)
+    elements = [line.split() for line in deck.split(".control")[0].splitlines()
+                if line.strip() and line[0].isalpha()]
+    on_vdd = sorted(words[0] for words in elements[1:] if "vdd" in words[1:-1])
+    assert on_vdd == ["vsupply", "xdut"]
+    assert not re.search(r"(?im)^[xm]\S*\s.*\b[wl]\s*=", deck)
 
 
 # bias stand-in and the core's replica segment
@@ -292,3 +613,94 @@ def test_bench_sizes_come_from_the_netlists(bench):
     reference = re.search(r"(?m)^iref vdd vb (\d+(?:\.\d+)?)u$", deck)
     assert reference, bench
     assert float(reference[1]) * 1e-6 == pytest.approx(sizes["unit_current"] / sizes["segments"])
+
+
+# bias testbench
+
+BIAS_PORTS = "iref vcas rep vdd vss".split()
+IDEAL_BIAS = {"offset": 0.38, "bias_current": "20u", "vto": 0.4, "gamma": 0.5, "phi": 0.7,
+              "current1": "99u", "current2": "100u", "current3": "101.5u",
+              "source1": 0.1, "source2": 0.12, "source3": 0.09,
+              "drain1": 0.35, "drain2": 0.3, "drain3": 0.4, "com1": 0.55, "com2": 0.6, "com3": 0.5}
+
+
+def ideal_bias_bench(parameters, tmp_path):
+    """bias.sp on the ideal cells of bias_ideal.sp, which signoff would otherwise supply."""
+    probes = tmp_path / "probes.spice"
+    probes.write_text(netlist.render(BLOCK, "probes"))
+    text = (BENCHES / "bias.sp").read_text().replace(f".include {PROBES}", f".include {probes}")
+    title, rest = text.split("\n", 1)
+    values = " ".join(f"{name}={value}" for name, value in parameters.items())
+    deck = tmp_path / "bias.sp"
+    deck.write_text(f"{title}\n.param {values}\n.include {CASES / 'bias_ideal.sp'}\n{rest}")
+    return deck
+
+
+def level1_vdsat(gate, source):
+    """Vgs less the threshold with the body term, for the level 1 nfet of bias_ideal.sp."""
+    threshold = IDEAL_BIAS["vto"] + IDEAL_BIAS["gamma"] * (
+        math.sqrt(IDEAL_BIAS["phi"] + source) - math.sqrt(IDEAL_BIAS["phi"]))
+    return gate - source - threshold
+
+
+def test_bias_figures(tmp_path):
+    log = clean_log(ideal_bias_bench(IDEAL_BIAS, tmp_path), tmp_path)
+
+    # 10 uA into the 70 kOhm replica
+    vb = 10e-6 * 70e3
+    assert printed(log, "vb_v") == pytest.approx([vb], rel=1e-6)
+    assert printed(log, "vcas_v") == pytest.approx([vb + IDEAL_BIAS["offset"]], rel=1e-6)
+    assert printed(log, "vcas_offset_v") == pytest.approx([IDEAL_BIAS["offset"]], rel=1e-6)
+    assert printed(log, "supply_ua") == pytest.approx([20], rel=1e-6)
+
+    # each unit alone on outp, in unit order
+    assert printed(log, "unit_ua") == pytest.approx([99, 100, 101.5], rel=1e-6)
+
+    # level 1: Vdsat = Vgs - vto - gamma (sqrt(phi + Vsb) - sqrt(phi)), with Vsb the source net
+    vcas = vb + IDEAL_BIAS["offset"]
+    margins, cascodes = [], []
+    for k in (1, 2, 3):
+        source, drain, com = (IDEAL_BIAS[f"{net}{k}"] for net in ("source", "drain", "com"))
+        margins.append((drain - source - level1_vdsat(vb, source)) * 1e3)
+        cascodes.append((com - drain - level1_vdsat(vcas, drain)) * 1e3)
+    assert printed(log, "margin_mv") == pytest.approx(margins, rel=1e-6)
+    assert printed(log, "cascode_mv") == pytest.approx(cascodes, rel=1e-6)
+
+    # unit 2 by hand: Vgs 0.58 V, threshold 0.4 + 0.5 (sqrt(0.82) - sqrt(0.7)) = 0.4344 V
+    assert margins[1] == pytest.approx((0.3 - 0.12 - (0.58 - 0.4344)) * 1e3, abs=0.1)
+
+
+def test_bias_bench_instantiates_the_cells():
+    header = netlist.render(BLOCK, "dac_bias").splitlines()[0].split()
+    assert header[2:] == BIAS_PORTS
+    deck = (BENCHES / "bias.sp").read_text()
+
+    # the bias block's own supply pin goes through the meter, and iref is the core's vb
+    assert re.findall(r"(?m)^xbias\s+(.*?)\s+dac_bias\s*$", deck) == ["iref vcas rep vdd_bias vss"]
+    assert re.search(r"(?m)^vmeter vdd vdd_bias 0$", deck)
+    core = ["iref" if port == "vb" else port for port in core_ports()]
+    assert re.findall(r"(?m)^xcore\s+(.*?)\s+dac_core\s*$", deck) == [" ".join(core)]
+
+    sizes = netlist.read_sizes(BLOCK)
+    reference = re.search(r"(?m)^iref vdd iref (\d+(?:\.\d+)?)u$", deck)
+    assert reference
+    assert float(reference[1]) * 1e-6 == pytest.approx(sizes["unit_current"] / sizes["segments"])
+
+
+def test_bias_probes_copy_a_source_segment_and_a_cascode_finger():
+    sizes = netlist.read_sizes(BLOCK)
+    _, elements = netlist.subcircuit(netlist.render(BLOCK, "probes"), "source_probe")
+    assert [(e.model, e.values) for e in elements] == [
+        (netlist.device_model("nfet_01v8", sizes["source"]["w"]), {"w": sizes["source"]["w"], "l": sizes["source"]["l"]})]
+    _, elements = netlist.subcircuit(netlist.render(BLOCK, "probes"), "cascode_probe")
+    assert [(e.model, e.values) for e in elements] == [
+        (netlist.device_model("nfet_01v8", sizes["cascode"]["w"]), {"w": sizes["cascode"]["w"], "l": sizes["cascode"]["l"]})]
+    deck = (BENCHES / "bias.sp").read_text()
+    assert INCLUDE.findall(deck) == [PROBES]
+    for k in (1, 2, 3):
+        assert re.findall(rf"(?m)^xprobe{k} probe_drain{k} probe_gate{k} vss probe_body{k} source_probe$", deck)
+        assert re.findall(rf"(?m)^xprobe_cascode{k} probe_cascode_drain{k} probe_cascode_gate{k} vss "
+                          rf"probe_cascode_body{k} cascode_probe$", deck)
+        assert f"eprobe_gate{k} probe_gate{k} vss vol='v(iref) - v(xcore.s{k})'" in deck
+        assert f"eprobe_drain{k} probe_drain{k} vss vol='v(xcore.cs{k}) - v(xcore.s{k})'" in deck
+        assert f"eprobe_body{k} probe_body{k} vss vol='-v(xcore.s{k})'" in deck

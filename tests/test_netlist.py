@@ -9,6 +9,8 @@ from javor import netlist
 ROOT = Path(__file__).resolve().parents[1]
 BLOCK = ROOT / "blocks" / "dac"
 NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
 
 
 @pytest.fixture(scope="module")
@@ -74,6 +76,63 @@ def test_dac_unit(sizes):
     ]
 
 
+def bias_devices(sizes):
+    text = netlist.render(BLOCK, "dac_bias", sizes)
+    return parse("\n".join(line for line in text.splitlines() if not line.startswith("*")))
+
+
+def test_dac_bias_ports_and_kit_devices(sizes):
+    ports, devices = bias_devices(sizes)
+    assert ports == ["iref", "vcas", "rep", "vdd", "vss"]
+    assert 10 <= len(devices) <= 16
+    assert len({name.lower() for name, _, _, _ in devices}) == len(devices)
+    resistor = netlist.device_model("res_high_po", 0.69)
+    for name, nodes, model, values in devices:
+        assert name.startswith("x"), name
+        if model == resistor:
+            assert nodes[2] == "vss" and float(values["l"]) <= 20, name
+            continue
+        assert model in (NFET, PFET), name
+        assert nodes[3] == ("vss" if model == NFET else "vdd"), name
+        w, l = float(values["w"]), float(values["l"])
+        assert w <= 16 and l <= 2, name
+        assert round(w * 100) == pytest.approx(w * 100) and round(l * 100) == pytest.approx(l * 100), name
+
+
+def test_dac_bias_copies_the_core(sizes):
+    _, devices = bias_devices(sizes)
+    found = {name: (nodes, model, values) for name, nodes, model, values in devices}
+    source, degeneration, cascode = sizes["source"], sizes["degeneration"], sizes["cascode"]
+    segment = {"w": f"{source['w']:g}", "l": f"{source['l']:g}"}
+    share = {"w": f"{cascode['w'] * cascode['nf'] / sizes['segments']:g}", "l": f"{cascode['l']:g}"}
+    resistor = netlist.device_model(degeneration["device"], degeneration["w"])
+
+    # iref path and its second replica under the level shift
+    assert found["xcascode"] == (("iref", "vcas", "rep", "vss"), NFET, share)
+    assert found["xlevel_cascode"] == (("level", "vcas", "level_drain", "vss"), NFET, share)
+    assert found["xlevel"] == (("level_drain", "level", "level_source", "vss"), NFET, segment)
+    assert found["xlevel_degeneration"] == (("level_source", "vss", "vss"), resistor, {"l": f"{degeneration['l']:g}"})
+
+    # one segment's copy on vb, mirrored into vcas
+    assert found["xcopy"] == (("mirror", "iref", "copy_source", "vss"), NFET, segment)
+    assert found["xcopy_degeneration"] == (("copy_source", "vss", "vss"), resistor, {"l": f"{degeneration['l']:g}"})
+    assert found["xmirror_in"][:2] == (("mirror", "mirror", "vdd", "vdd"), PFET)
+    assert found["xmirror_out"][:2] == (("vcas", "mirror", "vdd", "vdd"), PFET)
+    assert found["xmirror_in"][2] == found["xmirror_out"][2]
+
+
+def test_dac_bias_shift_runs_from_vcas_to_level(sizes):
+    _, devices = bias_devices(sizes)
+    branch = sizes["bias_branch"]
+    shift = [(nodes[:2], values) for name, nodes, _, values in devices if name.startswith("xshift")]
+    assert len(shift) == branch["shift_segments"]
+    node = "vcas"
+    for (top, bottom), values in shift:
+        assert top == node and float(values["l"]) == pytest.approx(branch["shift_l"])
+        node = bottom
+    assert node == "level"
+
+
 def test_names_are_unique(sizes):
     for cell in ("switch_pair", "current_cell", "dac_unit"):
         _, devices = parse(netlist.render(BLOCK, cell, sizes))
@@ -106,10 +165,41 @@ def test_fingers_follow_nf(sizes):
     assert len(devices) == 6
 
 
+@pytest.mark.parametrize("cell, ports, most", [
+    ("dac_retimer", ["ckb", "t", "swp", "swn", "vdd", "vss"], 42),
+    ("dac_clock", ["clk", "ck1", "ck2", "ck3", "vdd", "vss"], 24),
+])
+def test_retiming_devices_can_be_drawn(sizes, cell, ports, most):
+    found, devices = parse("\n".join(line for line in netlist.render(BLOCK, cell, sizes).splitlines()
+                                     if not line.startswith("*")))
+    assert found == ports
+    assert len(devices) <= most
+    assert len({name for name, _, _, _ in devices}) == len(devices)
+    for name, nodes, model, values in devices:
+        assert model in (NFET, PFET), name
+        assert nodes[3] == ("vss" if model == NFET else "vdd"), name
+        assert set(values) == {"w", "l"}, name
+        w, l = float(values["w"]), float(values["l"])
+        assert 0.42 <= w <= 4 and 0.15 <= l <= 0.5, name
+        assert round(w * 100) == pytest.approx(w * 100) and round(l * 100) == pytest.approx(l * 100), name
+
+
+def test_retiming_feeds_each_retimer_from_its_own_leaf(sizes):
+    ports, devices = parse(netlist.render(BLOCK, "dac_retiming", sizes))
+    assert ports == ["clk", "t0", "t1", "t2", "swp1", "swn1", "swp2", "swn2", "swp3", "swn3", "vdd", "vss"]
+    assert devices == [
+        ("xclock", ("clk", "ck1", "ck2", "ck3", "vdd", "vss"), "dac_clock", {}),
+        ("xretimer1", ("ck1", "t0", "swp1", "swn1", "vdd", "vss"), "dac_retimer", {}),
+        ("xretimer2", ("ck2", "t1", "swp2", "swn2", "vdd", "vss"), "dac_retimer", {}),
+        ("xretimer3", ("ck3", "t2", "swp3", "swn3", "vdd", "vss"), "dac_retimer", {}),
+    ]
+
+
 def test_command_line(tmp_path):
     assert netlist.main([str(BLOCK), str(tmp_path)]) == 0
     written = sorted(path.name for path in tmp_path.iterdir())
-    assert written == ["bias_standin.spice", "current_cell.spice", "dac_core.spice", "dac_unit.spice", "switch_pair.spice"]
+    assert written == sorted(path.name.removesuffix(".j2") for path in BLOCK.glob("*.spice.j2"))
+    assert {"dac_core.spice", "dac_retimer.spice", "dac_clock.spice", "dac_retiming.spice"} <= set(written)
     for path in tmp_path.iterdir():
         assert path.read_text() == netlist.render(BLOCK, path.stem)
 
@@ -126,3 +216,23 @@ def test_missing_size_is_an_error(tmp_path, sizes):
     with pytest.raises(jinja2.UndefinedError, match="cascode"):
         netlist.render(BLOCK, "current_cell", broken)
 
+
+def test_subcircuit_reads_the_elements_of_one_cell():
+    text = "* two cells\n.subckt other a b\nr1 a b 1k\n.ends other\n" \
+           ".subckt pair d g vss\nxn d g vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15\n.ends pair\n"
+    ports, elements = netlist.subcircuit(text, "pair")
+    assert ports == ["d", "g", "vss"]
+    (element,) = elements
+    assert (element.name, element.nodes, element.model) == ("xn", ("d", "g", "vss", "vss"), NFET)
+    assert element.values == {"w": 1.5, "l": 0.15}
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt other a\n.ends other\n", "no subcircuit pair"),
+    (".subckt pair a\nxn a a a a nfet w=1\n", "no .ends"),
+    (".subckt pair a\nxn a a a a nfet w=wide\n.ends pair\n", "not a number"),
+    (".subckt pair a\nxn a a a a nfet\n+ w=1\n.ends pair\n", "cannot read"),
+])
+def test_subcircuit_refuses_a_missing_or_garbled_cell(text, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.subcircuit(text, "pair")

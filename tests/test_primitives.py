@@ -86,7 +86,7 @@ def test_footprint_matches_the_drawn_current_cell(sizes):
 def test_dac_core_labels_its_ports_and_the_unit_nets(sizes):
     design = layout.dac_core(sizes)
     ports = "vb vcas rep swp1 swn1 swp2 swn2 swp3 swn3 outp outn vss".split()
-    assert labels(design) == sorted(ports + ["cs1", "cs2", "cs3"])
+    assert labels(design) == sorted(ports + [f"{net}{unit}" for net in ("cs", "s", "com") for unit in (1, 2, 3)])
 
 
 def test_dac_core_places_the_sources_on_the_common_centroid_pattern(sizes):
@@ -183,3 +183,34 @@ def test_export_refuses_a_gds_whose_top_cell_is_misnamed(sizes, monkeypatch, tmp
     monkeypatch.setenv("PATH", f"{fake}:/usr/bin:/bin")
     with pytest.raises(magic.MagicError, match="top cells"):
         magic.write_layout(design, "switch_pair", build=tmp_path / "build")
+
+
+def test_retimer_rows_hold_every_device_of_its_schematic_once(sizes):
+    listed = [name for _, names in layout.RETIMER_ROWS for name in names if name]
+    assert len(listed) == len(set(listed))
+    groups = layout.retimer_groups(sizes)
+    assert sum(1 for group in groups for row in group for device in row.devices if device) == len(listed)
+
+
+def test_retimer_rows_refuse_a_schematic_device_they_do_not_place(sizes, monkeypatch):
+    rows_without = [(gates, [name for name in names if name != "xclock_n"]) for gates, names in layout.RETIMER_ROWS]
+    monkeypatch.setattr(layout, "RETIMER_ROWS", rows_without)
+    with pytest.raises(ValueError, match="xclock_n"):
+        layout.retimer_groups(sizes)
+
+
+def test_bias_rows_put_each_resistor_end_on_its_net(sizes):
+    groups = layout.bias_groups(sizes)
+    resistors = {device.name: device.nets for group in groups for row in group for device in row.devices
+                 if device and device.kind == "n" and "A0" in device.nets}
+    assert resistors["xshift0"] == {"A0": "vcas", "B0": "shift1"}
+    assert resistors["xshift3"] == {"A0": "level", "B0": "shift3"}
+    with pytest.raises(ValueError, match="no node"):
+        layout._resistor(next(e for e in layout._devices("dac_bias", sizes).values() if e.name == "xshift0"), "level")
+
+
+def test_clock_branches_are_of_one_length(sizes, monkeypatch, tmp_path):
+    monkeypatch.chdir(ROOT)
+    design = Design(name="clock", libname="javor")
+    anchors = layout.draw_clock(design, sizes, layout.retimer_frame(sizes))
+    assert len(set(anchors["lengths"])) == 1

@@ -92,3 +92,12 @@ def test_rows_refuse_mixed_devices_and_rings_of_three():
         rows.check_groups([[rows.Row([n], "down"), rows.Row([n]), rows.Row([n])]])
     with pytest.raises(rows.RowsError, match="face each other"):
         rows.check_groups([[rows.Row([n], "up"), rows.Row([n], "down")]])
+
+
+def test_fingers_need_a_gate_long_enough_for_contacts_on_one_side(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(rows.RowsError, match="0.26"):
+        rows.mos("m", "nfet_01v8", "d", "g", "s", 2, 0.25, fingers=2)
+    device = rows.mos("m", "nfet_01v8", "d", "g", "s", 2, 0.5, fingers=2)
+    assert device.nets == {"S0": "s", "D0": "d", "S1": "s", "G0": "g", "G1": "g"}
+    assert device.part.parameters["w"] == "1.000"

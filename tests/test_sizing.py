@@ -1,5 +1,6 @@
 import math
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -156,3 +157,19 @@ def test_window_moves_up_where_the_simulated_margin_falls_short(monkeypatch):
     results = size.confirmed(None, record, None, 1, out=lambda line: None)
     assert runs == [(0.36, 0.44), (0.37, 0.45)]
     assert record["window"] == (0.37, 0.45) and results["ss_hot"]["source_margin_low"] == 53.5
+
+
+def test_hand_sized_sections_follow_the_search_and_are_committed(tmp_path):
+    candidate = {"source": {"device": "nfet_01v8", "w": 4.0, "l": 1.0, "nf": 1},
+                 "degeneration": {"device": "res_high_po", "w": 1.41, "l": 20.5},
+                 "cascode": {"device": "nfet_01v8", "w": 4.0, "l": 0.5, "nf": 4},
+                 "switch": {"device": "nfet_01v8", "w": 8.0, "l": 0.15, "nf": 1}}
+    path = tmp_path / "sizing.toml"
+    size.write_sizing(path, size.sizing_table(candidate, (0.3, 0.38), {"sigma_pct": 0.3}))
+    written = tomllib.loads(path.read_text())
+    assert list(written)[-2:] == ["bias_branch", "retimer"]
+    assert written["bias_branch"] == size.BIAS_BRANCH
+    assert written["retimer"] == size.RETIMER
+    committed = tomllib.loads((ROOT / "blocks" / "dac" / "sizing.toml").read_text())
+    assert committed["bias_branch"] == size.BIAS_BRANCH
+    assert committed["retimer"] == size.RETIMER

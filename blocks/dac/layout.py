@@ -6,8 +6,8 @@ from pathlib import Path
 from laygo2.object.database import Design
 
 from javor import magic, netlist, placers
-from javor.primitives import current_cell, draw, guard_ring, mirror_array, switch_pair
-from javor.primitives.mirror_array import drain_net
+from javor.primitives import current_cell, draw, guard_ring, mirror_array, rows, switch_pair
+from javor.primitives.mirror_array import drain_net, source_net
 from javor.primitives.routing import Tracks
 from javor.tech import sky130a
 
@@ -29,6 +29,11 @@ OFF_GRID = {
                  "vss tracks from the array's last stripes to the ring, and their vias on the ring",
                  "cascode straps, com straps and switch pair straps (current_cell.draw_cascode, "
                  "switch_pair.draw_pair)"],
+    "dac_retimer": ["terminal columns, channel tracks, trunks and ring contacts (rows.draw_rows)"],
+    "dac_clock": ["clock branches on met2 and met3 (draw_clock)"],
+    "dac_retiming": ["terminal columns, channel tracks, trunks and ring contacts (rows.draw_rows)",
+                     "clock branches on met2 and met3 (draw_clock)", "supply buses and port extensions"],
+    "dac_bias": ["terminal columns, channel tracks, trunks and ring contacts (rows.draw_rows)"],
 }
 
 
@@ -97,12 +102,14 @@ def dac_core(sizes, name="dac_core"):
                   sky130a.snap(com_y - stripe_bottom - (stripe_top - stripe_bottom) / 3))
         pair = switch_pair.draw_pair(design, grid, sizes["switch"], origin=origin, prefix=f"sw{index}", com_y=com_y)
         com_x = draw.centre(pair["com"][1])[0]
-        draw.hwire(design, "met2", top["out"][0][0] + 100, com_x, com_y, width=200)
+        strap = draw.hwire(design, "met2", top["out"][0][0] + 100, com_x, com_y, width=200)
+        draw.label(design, f"com{index}", "met2", strap)
         pairs[unit] = pair
         gates.append(top["vcas"])
         draw.label(design, f"swp{index}", *pair["swp"])
         draw.label(design, f"swn{index}", *pair["swn"])
         draw.label(design, f"cs{index}", "met3", _line_box(lines[drain_net(unit)]))
+        draw.label(design, f"s{index}", "met3", _line_box(lines[source_net(unit)]))
 
     # vcas on met2 across the cascodes' gate bars, over the switch pairs
     points = [draw.centre(bar) for bar in gates]
@@ -141,15 +148,279 @@ def _line_box(line):
     return [[x - half, bottom], [x + half, top]]
 
 
+# The retimer's rows from the bottom up, each in a ring of its own: drivers
+# and keepers nearest the switches, then the hold stage's pulls with the
+# NMOS-precharged latch, the PMOS-precharged latch with the clock inverter,
+# and the master at the top. Every n row faces the p row above it across
+# their sources and drains.
+RETIMER_ROWS = [
+    ("down", ["xdriver_p_n", None, "xkeep_p_n", "xkeep_n_n", None, "xdriver_n_n"]),
+    ("up", ["xdriver_p_p0", "xdriver_p_p1", "xkeep_p_p", "xkeep_n_p", "xdriver_n_p0", "xdriver_n_p1"]),
+    ("down", ["xhold_p_down", "xnlatch_pre_a", "xnlatch_keep_a", "xnlatch_keep_b", "xnlatch_pre_b", "xhold_n_down"]),
+    ("up", ["xhold_p_up", "xnlatch_in_a", "xnlatch_tail", "xnlatch_in_b", None, "xhold_n_up"]),
+    ("down", ["xplatch_cross_a", "xplatch_in_b", "xplatch_tail", "xplatch_in_a", "xplatch_cross_b", "xclock_n"]),
+    ("up", ["xplatch_pre_a", "xplatch_keep_a", None, "xplatch_keep_b", "xplatch_pre_b", "xclock_p"]),
+    ("down", ["xmaster_inv_n", "xmaster_n_clock", "xfeedback_n_data", None, "xfeedback_n_clock", "xmaster_n_data"]),
+    ("up", ["xmaster_inv_p", "xmaster_p_clock", "xfeedback_p_data", None, "xfeedback_p_clock", "xmaster_p_data"]),
+]
+RETIMER_PORTS = {"swp": "bottom", "swn": "bottom", "ckb": "top", "t": "top"}
+
+
+def _devices(cell, sizes):
+    _, elements = netlist.subcircuit(netlist.render(BLOCK, cell, sizes), cell)
+    return {element.name: element for element in elements}
+
+
+def _mos(element, gates, fingers=1):
+    drain, gate, source, _ = element.nodes
+    device = element.model.removeprefix("sky130_fd_pr__")
+    return rows.mos(element.name, device, drain, gate, source, element.values["w"], element.values["l"], gates=gates,
+                    fingers=fingers)
+
+
+def retimer_groups(sizes):
+    """The retimer's devices, read from its schematic, in the rows of RETIMER_ROWS."""
+    found = _devices("dac_retimer", sizes)
+    listed = [name for _, names in RETIMER_ROWS for name in names if name]
+    missing = sorted(set(found) - set(listed)) + sorted(set(listed) - set(found))
+    if missing:
+        raise ValueError(f"the retimer's rows and its schematic differ in {missing}")
+    return [[rows.Row([_mos(found[name], gates) if name else None for name in names], gates)]
+            for gates, names in RETIMER_ROWS]
+
+
+def leaf_groups(sizes, leaf):
+    """One leaf inverter of the clock tree: its nfets in a row under its pfets, gates facing."""
+    found = _devices("dac_clock", sizes)
+    nfets = sorted(name for name in found if name.startswith(f"xleaf{leaf}_n"))
+    pfets = sorted(name for name in found if name.startswith(f"xleaf{leaf}_p"))
+    if not nfets or len(nfets) != len(pfets):
+        raise ValueError(f"leaf inverter {leaf} of dac_clock has {len(nfets)} nfets and {len(pfets)} pfets")
+    return [[rows.Row([_mos(found[name], "up") for name in nfets], "up")],
+            [rows.Row([_mos(found[name], "down") for name in pfets], "down")]]
+
+
+# The bias block's rows: its nfets and resistors in two rows of one P+ ring,
+# facing each other across the ring's inner channel, and the PMOS mirror in an
+# N+ ring above. A resistor is given with the net of its bottom contact, so
+# that the shift's segments alternate and join on either side. Every column
+# is as wide as its widest device in any row, so the mirror's pfets keep one
+# finger: two fingers would halve their ring's height but widen two columns
+# over the whole height of the block.
+BIAS_ROWS = [
+    [("down", ["xcopy", ("xcopy_degeneration", "vss"), "xcascode", ("xshift0", "vcas"), ("xshift1", "shift2")]),
+     ("up", ["xlevel", ("xlevel_degeneration", "level_source"), "xlevel_cascode", ("xshift2", "shift2"),
+             ("xshift3", "level")])],
+    [("down", ["xmirror_in", None, "xmirror_out"])],
+]
+BIAS_PORTS = {"iref": "bottom", "vcas": "bottom", "rep": "bottom"}
+
+
+def _resistor(element, bottom):
+    first, second = element.nodes[:2]
+    if bottom not in (first, second):
+        raise ValueError(f"{element.name} has no node {bottom}")
+    top = second if bottom == first else first
+    width = float(element.model.rsplit("_", 1)[1].replace("p", "."))
+    device = element.model.removeprefix("sky130_fd_pr__").rsplit("_", 1)[0]
+    return rows.resistor(element.name, device, bottom, top, width, element.values["l"])
+
+
+def bias_groups(sizes):
+    """The bias block's devices, read from its schematic, in the rows of BIAS_ROWS."""
+    found = _devices("dac_bias", sizes)
+    listed = [item if isinstance(item, str) else item[0] for group in BIAS_ROWS for _, names in group
+              for item in names if item]
+    missing = sorted(set(found) - set(listed)) + sorted(set(listed) - set(found))
+    if missing:
+        raise ValueError(f"the bias block's rows and its schematic differ in {missing}")
+    groups = []
+    for group in BIAS_ROWS:
+        group_rows = []
+        for gates, items in group:
+            parts = []
+            for item in items:
+                if item is None:
+                    parts.append(None)
+                elif isinstance(item, str):
+                    parts.append(_mos(found[item], gates))
+                elif isinstance(item[1], int):
+                    parts.append(_mos(found[item[0]], gates, fingers=item[1]))
+                else:
+                    parts.append(_resistor(found[item[0]], item[1]))
+            group_rows.append(rows.Row(parts, gates))
+        groups.append(group_rows)
+    return groups
+
+
+def dac_bias(sizes, name="dac_bias"):
+    design = Design(name=name, libname="javor")
+    anchors = rows.draw_rows(design, sky130a.placement_grid(), bias_groups(sizes), ports=BIAS_PORTS)
+    for net, box in anchors["ports"].items():
+        draw.label(design, net, "met3", box)
+    return design
+
+
+def dac_retimer(sizes, name="dac_retimer"):
+    design = Design(name=name, libname="javor")
+    anchors = rows.draw_rows(design, sky130a.placement_grid(), retimer_groups(sizes), ports=RETIMER_PORTS)
+    for net, box in anchors["ports"].items():
+        draw.label(design, net, "met3", box)
+    return design
+
+
+def retimer_frame(sizes):
+    """Width of one retimer, the x of its clk and t trunks and the y of its edges, from its origin."""
+    design = Design(name="frame", libname="javor")
+    anchors = rows.draw_rows(design, sky130a.placement_grid(), retimer_groups(sizes), ports=RETIMER_PORTS)
+    (left, _), (right, _) = draw.extent(design)
+    return {"width": right - left, "bottom": anchors["bottom"], "top": anchors["top"],
+            "ports": {net: int(draw.centre(box)[0]) for net, box in anchors["ports"].items()}}
+
+
+# Above the retimers, from their top edge: the vss and vdd buses, the leaf
+# inverters (their lowest track), then the tree's levels over the inverters'
+# top edge: the end of the middle branch, the bottom of its U, the branches to
+# the outer inverters, and the top of the pin.
+SUPPLY_BUSES = {"vss": 600, "vdd": 1060}
+LEAF_ORIGIN = 1760
+CLOCK_LEVELS = (400, 1300, 1760)
+CLOCK_PIN = 2700
+TREE_WIDTH = 330       # met3 as wide as a via2 pad, so that no notch opens between two pads
+
+
+def retiming_places(frame):
+    """x offsets of the three retimers, side by side with their outlines touching."""
+    return [index * frame["width"] for index in range(3)]
+
+
+def draw_clock(design, sizes, frame):
+    """The leaf inverters over the retimers, and three branches of one length from the pin to them.
+
+    The outer branches run a whole retimer pitch sideways; the middle one runs
+    half a pitch out and back, in a U, so that all three cover the same length.
+    """
+    grid = sky130a.placement_grid()
+    places = retiming_places(frame)
+    base = frame["top"] + LEAF_ORIGIN
+    half = sky130a.WIRE["met3"]["width"] // 2
+
+    # leaf inverters, each output over its retimer's ckb trunk
+    inputs, outputs, supplies, tops = [], [], {net: [] for net in SUPPLY_BUSES}, []
+    for leaf, place in enumerate(places, 1):
+        groups = leaf_groups(sizes, leaf)
+        ports = {f"ck{leaf}": "bottom", "clk": "top"}
+        probe = rows.draw_rows(Design(name="probe", libname="javor"), grid, groups, ports=ports)
+        shift = place + frame["ports"]["ckb"] - int(draw.centre(probe["ports"][f"ck{leaf}"])[0])
+        anchors = rows.draw_rows(design, grid, groups, ports=ports, origin=(shift, base), prefix=f"leaf{leaf}")
+        inputs.append(int(draw.centre(anchors["ports"]["clk"])[0]))
+        (x0, y0), (x1, _) = anchors["ports"][f"ck{leaf}"]
+        outputs.append([[x0, y0], [x1, y0 + 600]])
+        tops.append(anchors["top"])
+        for net, depth in SUPPLY_BUSES.items():
+            x = int(draw.centre(anchors["ports"][net])[0])
+            y = frame["top"] + depth
+            draw.vwire(design, "met3", x, y, anchors["bottom"])
+            draw.via(design, "via2", x, y, "x", "y")
+            supplies[net].append(x)
+
+    # tree
+    top = max(tops)
+    end, bottom, branch = (top + level for level in CLOCK_LEVELS)
+    middle = inputs[1]
+    turn = sky130a.snap((inputs[0] + inputs[1]) / 2)
+    for x, stub in zip(inputs, tops):
+        if stub < top:
+            draw.vwire(design, "met3", x, stub, top)
+    draw.hwire(design, "met2", inputs[0], inputs[2], branch, width=rows.TRACK_WIDTH)
+    for x in (inputs[0], inputs[2]):
+        draw.via(design, "via2", x, branch, "x", "y")
+        draw.vwire(design, "met3", x, top - 300, branch, width=TREE_WIDTH)
+    draw.via(design, "via2", middle, branch, "x", "y")
+    draw.vwire(design, "met3", middle, bottom, branch, width=TREE_WIDTH)
+    for y in (bottom, end):
+        draw.via(design, "via2", middle, y, "x", "y")
+        draw.via(design, "via2", turn, y, "x", "y")
+        draw.hwire(design, "met2", turn, middle, y, width=rows.TRACK_WIDTH)
+    draw.vwire(design, "met3", turn, end, bottom, width=TREE_WIDTH)
+    draw.vwire(design, "met3", middle, top - 300, end, width=TREE_WIDTH)
+    pin_top = top + CLOCK_PIN
+    draw.vwire(design, "met3", middle, branch, pin_top, width=TREE_WIDTH)
+    return {"clk": [[middle - half, pin_top - 600], [middle + half, pin_top]], "top": pin_top,
+            "outputs": outputs, "supplies": supplies,
+            "lengths": [inputs[1] - inputs[0] + branch - top, inputs[2] - inputs[1] + branch - top,
+                        2 * (middle - turn) + branch - top]}
+
+
+def _buses(design, frame, supplies):
+    for net, xs in supplies.items():
+        bus = draw.hwire(design, "met2", min(xs), max(xs), frame["top"] + SUPPLY_BUSES[net], width=rows.TRACK_WIDTH)
+        draw.label(design, net, "met2", bus)
+
+
+def dac_clock(sizes, name="dac_clock"):
+    design = Design(name=name, libname="javor")
+    frame = retimer_frame(sizes)
+    anchors = draw_clock(design, sizes, frame)
+    draw.label(design, "clk", "met3", anchors["clk"])
+    for leaf, box in enumerate(anchors["outputs"], 1):
+        draw.label(design, f"ck{leaf}", "met3", box)
+    _buses(design, frame, anchors["supplies"])
+    return design
+
+
+def dac_retiming(sizes, name="dac_retiming"):
+    """The clock tree and three retimers side by side, as the latch row over dac_core."""
+    design = Design(name=name, libname="javor")
+    grid = sky130a.placement_grid()
+    frame = retimer_frame(sizes)
+    clock = draw_clock(design, sizes, frame)
+    draw.label(design, "clk", "met3", clock["clk"])
+    half = sky130a.WIRE["met3"]["width"] // 2
+    supplies = clock["supplies"]
+    for index, place in enumerate(retiming_places(frame), 1):
+        anchors = rows.draw_rows(design, grid, retimer_groups(sizes), ports=RETIMER_PORTS, origin=(place, 0),
+                                 prefix=f"rt{index}")
+
+        # leaf output down to ckb, t up to the row's top edge, the gates out at the bottom
+        (_, leaf_bottom), _ = clock["outputs"][index - 1]
+        x = place + frame["ports"]["ckb"]
+        draw.vwire(design, "met3", x, frame["top"] - 300, leaf_bottom + 300)
+        x = place + frame["ports"]["t"]
+        draw.vwire(design, "met3", x, frame["top"] - 300, clock["top"])
+        draw.label(design, f"t{index - 1}", "met3", [[x - half, clock["top"] - 600], [x + half, clock["top"]]])
+        for net in ("swp", "swn"):
+            (x0, y0), (x1, y1) = anchors["ports"][net]
+            draw.label(design, f"{net}{index}", "met3", [[x0, y0], [x1, y1]])
+
+        # supply trunks up to their buses
+        for net, depth in SUPPLY_BUSES.items():
+            x = int(draw.centre(anchors["ports"][net])[0])
+            y = frame["top"] + depth
+            draw.vwire(design, "met3", x, frame["top"] - 300, y)
+            draw.via(design, "via2", x, y, "x", "y")
+            supplies[net].append(x)
+    _buses(design, frame, supplies)
+    return design
+
+
 CELLS = {
     "switch_pair": lambda sizes: switch_pair.cell(sizes["switch"]),
     "current_cell": lambda sizes: current_cell.cell(sizes),
     "dac_core": dac_core,
+    "dac_retimer": dac_retimer,
+    "dac_clock": dac_clock,
+    "dac_retiming": dac_retiming,
+    "dac_bias": dac_bias,
 }
 
 
 def _leaves(sizes):
-    return switch_pair.leaves(sizes["switch"]) + current_cell.leaves(sizes) + list(core_parts(sizes).values())
+    """Every leaf of the block, built once here so that the cells' workers find them made."""
+    parts = switch_pair.leaves(sizes["switch"]) + current_cell.leaves(sizes) + list(core_parts(sizes).values())
+    groups = retimer_groups(sizes) + bias_groups(sizes)
+    groups += [group for leaf in (1, 2, 3) for group in leaf_groups(sizes, leaf)]
+    return parts + [device.part for group in groups for row in group for device in row.devices if device]
 
 
 def _write(name):

@@ -46,6 +46,49 @@ WIRING_FF = 15.0
 WINDOW_V = 0.08
 WINDOW_STEP = 0.005
 
+# The bias block is sized by hand, not searched. Its shift puts vcas 0.38 V above vb at tt, which
+# centres the shift's spread over the corners on the window, so it must be set again when the window moves.
+BIAS_BRANCH = {"mirror_w": 16.0, "mirror_l": 2.0, "shift_l": 18.78, "shift_segments": 4}
+
+# retimer and clock leaves, um
+RETIMER = {
+    "l": 0.15,
+    "leaf_n_w": 4.0,
+    "leaf_p_w": 3.0,
+    "leaf_count": 2,
+    "clock_n_w": 1.0,
+    "clock_p_w": 4.0,
+    "master_n_w": 1.5,
+    # the pfet stack of the master sets the setup time, which is least at ss_cold
+    "master_p_w": 4.0,
+    "inverter_n_w": 1.5,
+    "inverter_p_w": 3.0,
+    "feedback_n_w": 0.5,
+    "feedback_p_w": 0.5,
+    # The platch outputs share charge with the latch's inner nodes as they precharge, so the
+    # precharge is wider than its keepers to settle them within the low half period.
+    "platch_pre_w": 1.0,
+    "platch_keep_w": 0.6,
+    "platch_cross_w": 4.0,
+    "platch_in_w": 4.0,
+    "platch_tail_w": 4.0,
+    "nlatch_pre_w": 0.5,
+    "nlatch_keep_w": 0.5,
+    "nlatch_in_w": 4.0,
+    "nlatch_tail_w": 4.0,
+    "hold_down_w": 4.0,
+    "hold_down_count": 1,
+    "hold_up_w": 4.0,
+    "hold_up_count": 1,
+    # hold keepers at the least width, about a tenth of the set and reset devices
+    "keep_n_w": 0.42,
+    "keep_p_w": 0.42,
+    "driver_n_w": 4.0,
+    "driver_n_count": 1,
+    "driver_p_w": 4.0,
+    "driver_p_count": 2,
+}
+
 # units in the Monte Carlo run that checks the predicted sigma
 SIGMA_UNITS = 40
 
@@ -741,6 +784,8 @@ def sizing_table(candidate, ends, predicted=None):
     table["bias"] = {"vcas_offset_min": ends[0], "vcas_offset_max": ends[1]}
     if predicted:
         table["predicted"] = predicted
+    table["bias_branch"] = dict(BIAS_BRANCH)
+    table["retimer"] = dict(RETIMER)
     return table
 
 

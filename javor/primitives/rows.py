@@ -15,9 +15,11 @@ TRUNK = 315        # from a slot boundary to each of its two trunks
 MARGIN = 300       # from leaf metal to the nearest track: half a via pad and the met1 spacing
 GROUP_GAP = 600    # between two rings with no track between them
 RING_MARGIN = 200  # from a ring's outer edge to the nearest track
-EDGE = 300         # from the outermost ring to the ends of the trunks that leave the cell
+EDGE = 700         # from the outermost track to the ends of the trunks that leave the cell, for met3's least area
 TRACK_WIDTH = 280  # as tall as the via pads on it, so that no notch opens between two of them
 PAD = 185          # half the length of a via2 pad along a track, the longest on met2
+
+MULTI_FINGER_L = 0.26
 
 SUPPLY = {"p": "vss", "n": "vdd"}       # ring kind: the net it ties
 RING = {"n": "p", "p": "n"}              # device kind: its ring
@@ -59,12 +61,21 @@ class Channel:
     y: int = 0                                   # centre of track 0
 
 
-def mos(name, device, net_d, net_g, net_s, w, l, gates="up"):
-    """A one-finger transistor with its gate contact on the given side."""
+def mos(name, device, net_d, net_g, net_s, w, l, gates="up", fingers=1):
+    """A transistor of w in all, with its gate contacts on the given side.
+
+    Below l = 0.26 um the generator alternates the gate contacts of a
+    multi-finger device between its two sides, so more fingers need a longer gate.
+    """
+    if fingers > 1 and l < MULTI_FINGER_L:
+        raise RowsError(f"{name}: {fingers} fingers need l of {MULTI_FINGER_L} um or more, not {l}")
     options = {} if gates == "up" else {"topc": 0, "botc": 1}
-    part = leaf(device, w=w, l=l, nf=1, **options)
+    part = leaf(device, w=round(w / fingers, 3), l=l, nf=fingers, **options)
     kind = "p" if device.startswith("pfet") else "n"
-    return Device(name, kind, part, {"S0": net_s, "D0": net_d, "G0": net_g})
+    nets = {}
+    for terminal in part.terminals:
+        nets[terminal] = {"S": net_s, "D": net_d, "G": net_g}[terminal[0]]
+    return Device(name, kind, part, nets)
 
 
 def resistor(name, device, net_bottom, net_top, w, l, kind="n"):

@@ -1,0 +1,17 @@
+crossing method with the n gate vector missing
+
+vp p 0 pwl(0 0 1100p 0 1130p 1.8)
+vn n 0 pwl(0 1.8 1100p 1.8 1130p 0)
+
+.control
+tran 1p 2n 0 1p
+let cross_t = time
+let cross_p = v(p)
+let cross_ref = 1n
+let cross_from = 1n
+let cross_to = 2n
+.include ../../../blocks/dac/benches/crossing.inc
+print cross_ps
+print cross_v
+.endc
+.end

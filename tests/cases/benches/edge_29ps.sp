@@ -1,0 +1,18 @@
+edge method on a clock that falls 29 ps after the edge at the pin, just inside the 30 ps bound
+
+* 1.8 V to 0 over 1014 to 1044 ps, so 0.9 V at 1029 ps, 29 ps after the pin edge at 1 ns
+vclkb clkb 0 pwl(0 1.8 1014p 1.8 1044p 0)
+
+.control
+tran 1p 2n 0 1p
+let edge_t = time
+let edge_v = v(clkb)
+let edge_level = 0.9
+let edge_sense = -1
+let edge_ref = 1n
+let edge_from = 500p
+let edge_to = 1.5n
+.include ../../../blocks/dac/benches/edge.inc
+print edge_ps
+.endc
+.end

@@ -1,0 +1,19 @@
+edge method on a signal that falls twice in the window
+
+* falls through 0.9 V at 1029 ps, rises again at 1215 ps and falls again at 1315 ps, so the first
+* falling crossing is 29 ps after the edge at 1 ns
+vclkb clkb 0 pwl(0 1.8 1014p 1.8 1044p 0 1200p 0 1230p 1.8 1300p 1.8 1330p 0)
+
+.control
+tran 1p 2n 0 1p
+let edge_t = time
+let edge_v = v(clkb)
+let edge_level = 0.9
+let edge_sense = -1
+let edge_ref = 1n
+let edge_from = 500p
+let edge_to = 1.5n
+.include ../../../blocks/dac/benches/edge.inc
+print edge_ps
+.endc
+.end

@@ -1,0 +1,18 @@
+hold method with a window that ends after the run
+
+* p high and n low throughout
+vp p 0 pwl(0 1.8 2n 1.8)
+vn n 0 pwl(0 0 2n 0)
+
+.control
+tran 1p 2n 0 1p
+let hold_t = time
+let hold_p = v(p)
+let hold_n = v(n)
+let hold_vdd = 1.8
+let hold_from = 1n
+let hold_to = 3n
+.include ../../../blocks/dac/benches/hold.inc
+print hold_mv
+.endc
+.end

@@ -1,0 +1,12 @@
+spread method with the earliest instant last
+
+rdummy a 0 1k
+
+.control
+op
+* latest 1.007 ns less earliest 1.000 ns is 7 ps
+compose spread_instants values 1.007n 1.004n 1.000n
+.include ../../../blocks/dac/benches/spread.inc
+print spread_ps
+.endc
+.end

@@ -1,0 +1,10 @@
+spread method with the instants missing
+
+rdummy a 0 1k
+
+.control
+op
+.include ../../../blocks/dac/benches/spread.inc
+print spread_ps
+.endc
+.end
