@@ -167,7 +167,7 @@ The bias testbench runs whole on ``tests/cases/benches/bias_ideal.sp``, where th
 DAC retiming
 ------------
 
-``dac_retiming`` holds the three retimers of the DAC, ``xretimer1`` to ``xretimer3``, on one clk. Each retimer takes one bit of t[2:0] into a master latch that is transparent while clk is low, evaluates it at the rising edge in two complementary precharged latches, and drives the two switch gates of its unit from a set/reset hold stage, so that both gates hold for the whole period. Each retimer inverts clk locally, and the inverter output is the net ``clkb``. signoff supplies ``dac_retiming`` and ``switch_pair`` to the testbench.
+``dac_retiming`` holds the clock tree ``dac_clock`` and the three retimers of the DAC, ``xretimer1`` to ``xretimer3`` (``doc/retiming.rst``). The tree ends in one leaf inverter for each retimer, whose output is the net ``ck1``, ``ck2`` or ``ck3`` of ``dac_retiming``. Each retimer takes one bit of t[2:0] into a master latch that is transparent while clk is low, evaluates it at the rising edge in two complementary precharged latches, and drives the two switch gates of its unit through a set/reset hold stage, so that both gates hold for the whole period. signoff supplies ``dac_retiming`` and ``switch_pair`` to the testbenches.
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +189,7 @@ DAC retiming
 Retiming testbench
 ~~~~~~~~~~~~~~~~~~
 
-``blocks/dac/benches/retiming.sp`` runs one transient to 19 ns with a maximum step of 1 ps. The bit on t0 to t2 is 0, 0, 1, 1, 0, 1, 0, 1, 0 at the nine rising edges from 1 to 17 ns. Each code is complete 200 ps before the 50 % point of its edge at the pin and is replaced by its complement 100 ps after it, with 30 ps edges timed at their 50 % points. The first two edges bring the gates out of the state in which the transient starts, the repeated 1 at 7 ns must leave them alone, and every edge from 9 ns on switches them. The switching edges are therefore those at 5, 9, 11, 13, 15 and 17 ns. The testbench saves only the six gate voltages, the three ``clkb`` nets and the current of the vdd source.
+``blocks/dac/benches/retiming.sp`` runs one transient to 19 ns with a maximum step of 1 ps. The bit on t0 to t2 is 0, 0, 1, 1, 0, 1, 0, 1, 0 at the nine rising edges from 1 to 17 ns. Each code is complete 200 ps before the 50 % point of its edge at the pin and is replaced by its complement 100 ps after it, with 30 ps edges timed at their 50 % points. The first two edges bring the gates out of the state in which the transient starts, the repeated 1 at 7 ns must leave them alone, and every edge from 9 ns on switches them. The switching edges are therefore those at 5, 9, 11, 13, 15 and 17 ns. The testbench saves only the six gate voltages, the three leaf clocks and the current of the vdd source.
 
 ``insertion_ps``, ``delay_ps``, ``crossing_v`` and ``hold_mv`` are printed three times each, in retimer order, and ``spread_ps`` and ``supply_ma`` once.
 
@@ -201,25 +201,27 @@ Retiming testbench
      - Method
      - Row
    * - ``insertion_ps``
-     - from the 50 % point of the rising clk edge at the pin to the 50 % point of the falling ``clkb`` of the retimer (``edge.inc``), largest over the nine edges
+     - from the 50 % point of the rising clk edge at the pin to the 50 % point of the falling leaf clock of the retimer, v(xdut.ck1) to v(xdut.ck3) (``edge.inc``), largest over the nine edges
      - ``retiming_insertion``, at most 30 ps at every corner
    * - ``delay_ps``
      - from the 50 % point of the clk edge at the pin to the zero crossing of swp minus swn (``crossing.inc``), largest over the six switching edges in both directions
      - ``retiming_delay``, at most 200 ps at every corner
    * - ``crossing_v``
      - mean of swp and swn at that crossing, lowest over the six switching edges
-     - ``retiming_crossing``, bound not yet set
+     - ``retiming_crossing``, at least 1.3 V at every corner
    * - ``hold_mv``
      - largest deviation of the high gate from vdd and of the low gate from 0 (``hold.inc``), worse of the window from 5.4 to 9 ns (the repeated 1) and the window from 13.4 to 15 ns (an alternating 0)
      - ``retiming_hold``, at most 100 mV at every corner
    * - ``spread_ps``
      - latest less earliest crossing instant of the three retimers at one edge (``spread.inc``), largest over the six switching edges
-     - ``retiming_spread``, at most 10 ps in each of 30 mismatch samples at tt
+     - ``retiming_spread``, at most 10 ps at every corner
    * - ``supply_ma``
      - mean current out of the vdd source over 10.5 to 14.5 ns (``mean.inc``)
      - ``retiming_supply``, at most 0.55 mA at every corner
 
-PLACEHOLDER: the bound of ``retiming_crossing`` is to be filled in by the lead.
+``blocks/dac/benches/retiming_spread.sp`` runs the same stimulus to 11 ns only, and prints ``spread_ps`` as the larger spread of the switching edges at 5 ns (rising) and 9 ns (falling). It serves the row ``retiming_spread_mc``, at most 10 ps in each of 30 mismatch samples at tt, at about half the cost of the full testbench.
+
+The gates must cross high, so that one switch is always on. At the crossing both gates stand at the crossing level and share the unit current, and com falls to that level less the Vgs of a switch at half the unit current. The cascode under the pair stays saturated only while com stays above vcas less the cascode's threshold. ``blocks/dac/benches/crossing_bound.sp``, a testbench with no row, finds that level on ``dac_core`` and ``dac_bias``: it holds both gates of unit 1 at one level, the outputs at 0.9 V, and sweeps the level down until the cascode's Vds meets its Vdsat, read by a probe as in the bias testbench. In the run of ``signoff sim signoff/dac.toml crossing_bound`` on the extracted cells of commit 8859e25 the level was 1.181 V at tt, 1.279 V at ss_cold, 1.278 V at ss_hot, 1.095 V at ff_cold and 1.083 V at ff_hot. The bound of ``retiming_crossing``, 1.3 V, is the highest of these rounded up, and holds at every corner. It is a DC bound: during the crossing the capacitance on com carries part of the charge, so com dips less than the DC level says.
 
 Each crossing is searched from the falling clock edge 1 ns before its rising edge to the next rising edge, 2 ns after it. A gate pair that switches back inside that window, as a return-to-zero stage would at the falling edge, crosses twice, so the measurement ends the run instead of printing a figure. The hold windows open 400 ps after an edge, which leaves the delay bound and the gate edges behind, and close at the next rising edge. Each therefore holds a falling clock edge with the complement of the code on t, where a leaking retimer would move its gates.
 
@@ -268,7 +270,7 @@ Tests
 
 Each include is tested on decks under ``tests/cases/benches/`` that run it on piecewise-linear waveforms, with the clock edge at 1 ns.
 
-The crossing method reads 199 ps and 201 ps on symmetric 30 ps ramps, either side of the 200 ps bound, and 115 ps on a pair that switches the other way. A pair whose falling gate is twice as slow as its rising gate crosses at 1.2 V and 120 ps (0.06 u = 1.8 - 0.03 u at u = 20 ps), and two pairs that swing between 0.01 and 1.81 V and between -0.01 and 1.79 V cross at 0.91 V and 0.89 V. Those two straddle half the supply, which stands in for the crossing-level bound until it is set. A glitch through zero and back and a pair that switches and returns inside the window each cross twice and end the run, as do a window without a crossing, a missing or short gate vector, a missing clock edge, a reversed window and a window past the end of the run.
+The crossing method reads 199 ps and 201 ps on symmetric 30 ps ramps, either side of the 200 ps bound, and 115 ps on a pair that switches the other way. A pair whose falling gate is twice as slow as its rising gate crosses at 1.2 V and 120 ps (0.06 u = 1.8 - 0.03 u at u = 20 ps), and two pairs that swing between 0.83 and 1.79 V and between 0.79 and 1.79 V cross at 1.31 V and 1.29 V, either side of the 1.3 V bound. A glitch through zero and back and a pair that switches and returns inside the window each cross twice and end the run, as do a window without a crossing, a missing or short gate vector, a missing clock edge, a reversed window and a window past the end of the run.
 
 The edge method reads 29 ps and 31 ps on falling 30 ps edges, either side of the 30 ps bound, and 110 ps where a rising ramp from 1100 ps passes a third of the swing. On a signal that falls twice it takes the first crossing (29 ps), or the second when the window opens after the first (315 ps), and after a rising crossing it takes the falling one (115 ps). A signal that only rises, searched for a falling crossing, ends the run, as do a direction of 0, a missing or short signal vector, a missing level, and a window that starts before the run or is reversed.
 
@@ -278,7 +280,7 @@ The averaging method reads 1.19 mA and 1.21 mA, either side of the 1.2 mA bound 
 
 The spread method reads 9 ps and 11 ps, either side of the 10 ps bound, and 7 ps with the earliest instant first and with it last. A single instant or none ends the run.
 
-The testbench also runs whole on ``tests/cases/benches/retiming_ideal.sp``, whose retimers play set waveforms on ``clkb`` and the gates and draw set currents from vdd. The gate waveforms follow the code sequence of the testbench.
+The testbench also runs whole on ``tests/cases/benches/retiming_ideal.sp``, whose retimers play set waveforms on their leaf clocks and gates and draw set currents from vdd. The gate waveforms follow the code sequence of the testbench. ``tests/cases/benches/retiming_ideal.py`` writes that file, and a test checks that the committed file is its output. The spread testbench runs on the same ideal cells and reads 40 ps, the spread at 5 ns.
 
 .. list-table::
    :header-rows: 1

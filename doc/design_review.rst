@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture and the locked specification of javor were read for faults before design work began. Each row below gives a failing case, its severity, the fix and the test or run that covers it. Rows 1 to 8 come from that first reading, rows 9 and 10 from a second reading of the same documents, row 11 records a limit of the locked rows, and rows 12 to 17 were found while the unit cell was built and signed off. Rows 18 to 22 come from a reading of build steps 2 and 3 after the unit cell was signed off, rows 23 to 29 were found while the sizing script, the placers and the resized cells were built, and rows 30 onwards while the DAC core and its placement checker were drawn. No limit was eased for any of them.
+The architecture and the locked specification of javor were read for faults before design work began. Each row below gives a failing case, its severity, the fix and the test or run that covers it. Rows 1 to 8 come from that first reading, rows 9 and 10 from a second reading of the same documents, row 11 records a limit of the locked rows, and rows 12 to 17 were found while the unit cell was built and signed off. Rows 18 to 22 come from a reading of build steps 2 and 3 after the unit cell was signed off, rows 23 to 29 were found while the sizing script, the placers and the resized cells were built, rows 30 to 35 while the DAC core and its placement checker were drawn, and rows 36 onwards while the retimers, the clock tree, the latch row and the bias block were built. No limit was eased for any of them.
 
 Where the test or run comes with a later build step (architecture, Build order), the row names that step, and the run has not been made yet.
 
@@ -103,7 +103,7 @@ Where the test or run comes with a later build step (architecture, Build order),
      - The core array would hold three units of ten segments, the replica (one) and a cascode-bias segment (one). Only one device with an odd count can take the centre of a point-symmetric pattern, so the placer refuses the list, or the placement checker fails on a clean layout and the ``centroid_swap`` entry catches nothing.
      - breaks the flow
      - Only the units and the replica are in the matched array, with the replica in the centre slot of an odd-by-odd pattern. The cascode-bias branch needs no matching and sits in the bias block.
-     - ``tests/test_placers.py`` centres the real ``dac_core`` list (5 x 7 slots with four filler dummies inside the dummy ring) and refuses two odd counts. ``centroid_swap`` in signoff comes with the core array of build step 2, not run yet.
+     - ``tests/test_placers.py`` centres the real ``dac_core`` list and refuses two odd counts, ``centroid_swap`` is caught in ``signoff run``, and the cascode-bias branch is drawn in ``dac_bias`` (``doc/bias.rst``), outside the array.
    * - 19
      - The kit has two mismatch model sets. An extracted unit of ten nfet W = 10, L = 2 segments on res_high_po 1.41 x 51 has a unit sigma of 0.12 % under the combined continuous models that signoff simulates, and 0.18 to 0.24 % under the ``tt_mm`` section of ``sky130.lib.spice``, which the specification names. A unit sized to 0.45 % under the first set would reach about 0.9 % under the second.
      - degrades margin, and may block acceptance under the named models
@@ -117,13 +117,13 @@ Where the test or run comes with a later build step (architecture, Build order),
    * - 21
      - The clock testbench measured the spread alone, and the retimer testbench timed t from the retimer's own clk. A two-stage buffer tree delays the clock by 96 to 120 ps at ss_cold, which uses up the 100 ps hold time of t at the pin and adds to the settling measured from the pin, while every cell testbench passes.
      - breaks the flow
-     - The clock testbench prints the insertion delay from the pin to each retimer at every corner against a 30 ps budget line, the retimer testbench references t to the clk pin through the worst delay, and the settling budget carries a clock-tree line.
-     - The ``clock`` delay rows and the ``retimer`` testbench timing of build step 3, and ``settle_rise`` and ``settle_fall``. Not run yet.
+     - The insertion delay from the pin to each retimer is printed at every corner against a 30 ps budget line, t is timed at the clk pin, and the settling budget carries a clock-tree line. The tree has one leaf inverter for each retimer and no buffer chain (row 36).
+     - Rows ``retiming_insertion`` and ``retiming_delay`` of the ``retiming`` testbench on the extracted latch row, which times t and every delay from the clk pin (``doc/retiming.rst``). ``settle_rise`` and ``settle_fall`` come with the DAC top, not run yet.
    * - 22
      - The CI estimate counted about 40 fault runs, while the locked rows need 65 (30 levels runs for each of the two mismatch faults and 5 rout runs). One rout run simulates about 140 periods, so at 1 to 2 s a period on the extracted top the testbenches and faults take 58 to 115 core-minutes against 50.
      - breaks the flow
      - The DAC's share of CI is budgeted in simulated periods, and the cost of one period is measured on the first extracted top. Steps are held for fewer periods before anything else is cut.
-     - The CI times in each closing note. The cost of a period is measured when the DAC top is first built in build step 3, not yet.
+     - The CI times in each closing note. The extracted latch row alone costs about 4.4 s of one core for each period (the ``retiming`` testbench, 9.5 periods in 42 s at tt with a 1 ps step), more than the 1 to 2 s assumed for the whole top. The cost on the top is measured when the DAC top is built, not yet.
    * - 23
      - With the two switches on separate source stripes, no unit cell in the search meets the time constant of com (25 ps at ss_hot) together with rout of 2 MOhm over the vcas window. Rout at ss_hot is set at the low end of the window, where the segments keep only 50 mV of margin, so the cascode needs the intrinsic gain of a 0.5 um length, and a 0.5 um cascode wide enough for the headroom put about 44 fF on com. The least time constant with rout at 2 MOhm was 27.3 ps, and a probe found at most 1.3 MOhm at 25 ps.
      - degrades margin
@@ -189,6 +189,41 @@ Where the test or run comes with a later build step (architecture, Build order),
      - weakens the check
      - A matched device now needs an array device on each of its four sides, no further than one and a half pitches along the row or column and half a pitch across it. The pitch is the median spacing of the array's rows or columns, so one device out of place does not change it.
      - ``tests/test_placement.py``: an extraction without the dummy rows (written as a listed miss, now failing as it should), and the reach just inside and just past each limit on every side.
+   * - 36
+     - A clock tree of metal only makes its three branches one net. signoff refuses its schematic ("the schematic holds no device"), and the insertion delay to each retimer cannot be told apart from the pin, because there is no node of a branch to probe.
+     - breaks the flow
+     - ``dac_clock`` holds one inverter at the end of each branch, which drives its retimer alone, so each branch has an equal load and its own net (ck1 to ck3). The retimer takes the inverted clock and makes clk with a local inverter. Its drivers are inverting, so that the earlier NMOS-precharged latch makes the rising gate edge and the gates still cross high.
+     - lvs of ``dac_clock`` and ``dac_retiming`` in ``signoff run``, and row ``retiming_insertion``.
+   * - 37
+     - In the first draft of the device rows a column was marked as coming from above when it came from below, so the order that columns impose on tracks was reversed. A gate column of one net then ended across the column of another, and LVS of a scratch cell found its input and output shorted.
+     - breaks the flow
+     - A column's side follows the direction in which its terminal leaves its device.
+     - ``tests/test_rows.py`` (facing gates keep the lower net on the lower track, in both orders), and lvs of every rows cell in ``signoff run``.
+   * - 38
+     - Two via pads of one net on a 0.14 um met2 track stood out of it 60 nm on each side with 55 nm between them, a notch under met2's spacing (met2.2).
+     - breaks the flow
+     - Tracks are 0.28 um tall, as tall as the pads on them.
+     - drc on ``dac_retimer`` in ``signoff run``.
+   * - 39
+     - With 0.78 um between columns, a trunk's via pad came 85 nm from the pad of a 2.3 um wide device's outer stripe (met1.2), because the lane's distance had been reckoned from a narrower leaf.
+     - breaks the flow
+     - Columns are 0.9 um apart, so that a lane 0.315 um from the boundary keeps 0.4 um from the nearest column's centre.
+     - drc on ``dac_bias`` in ``signoff run``.
+   * - 40
+     - A port trunk from a channel next to the cell's edge was a via pad and 0.3 um of met3, under met3's least area (met3.6).
+     - breaks the flow
+     - Trunks that leave the cell run on 0.7 um past the outermost track.
+     - drc on ``dac_bias`` in ``signoff run``.
+   * - 41
+     - The vcas window of ``sizing.toml`` is one band (0.345 to 0.425 V) for every corner, while the least offset that keeps 50 mV of source margin runs from about 0.26 V (ff_cold) to 0.36 V (ss_hot). The bias block's offset, a current times a res_high_po resistance, spans 0.323 to 0.447 V over the corners and leaves the window at ff_cold and ss_hot, although the source margin (69 mV or more) and the cascode margin (56 mV or more) hold at every corner.
+     - degrades margin
+     - None in this build step. The shift follows the need in direction, and a current that cancels the sheet resistance needs 100 to 190 kOhm and more than 30 uA. The window should be given for each corner by the sizing script, which changes the core's testbenches too.
+     - Row ``bias_vcas_window`` (stretch, missed at two corners), rows ``bias_source_margin`` and ``bias_cascode_margin``, ``doc/bias.rst``.
+   * - 42
+     - In the first retimer sizing the master's stacked 0.75 um pfets raised mb at about 13 mV/ps, so at ss_cold m was still high at the edge with t applied 200 ps before it.
+     - blocks acceptance at ss_cold
+     - The master's clocked inverter, its output inverter and its feedback are sized apart, the clocked inverter's pfets at 4 um.
+     - Schematic runs at every corner (``doc/retiming.rst``), and row ``retiming_delay`` at ss_cold.
 
 Open questions
 --------------

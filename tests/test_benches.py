@@ -19,13 +19,13 @@ INCLUDE = re.compile(r"(?m)^\s*\.include\s+(\S+)")
 STANDIN = "../../../build/netlist/bias_standin.spice"
 PROBES = "../../../build/netlist/probes.spice"
 
-# bounds of the retiming rows, in the units that the testbench prints
-DELAY_BOUND = 200
-INSERTION_BOUND = 30
-HOLD_BOUND = 100
-SPREAD_BOUND = 10
-# half the supply, until the crossing-level row is given its own bound
-CROSSING_LEVEL = 0.9
+# bounds of the retiming rows of signoff/dac.toml, in the units that the testbench prints
+ROWS = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "dac.toml").read_text())["spec"]}
+DELAY_BOUND = ROWS["retiming_delay"]["max"]
+INSERTION_BOUND = ROWS["retiming_insertion"]["max"]
+HOLD_BOUND = ROWS["retiming_hold"]["max"]
+SPREAD_BOUND = ROWS["retiming_spread"]["max"]
+CROSSING_LEVEL = ROWS["retiming_crossing"]["min"]
 
 
 def run_deck(deck, tmp_path):
@@ -154,8 +154,8 @@ def test_broken_settling_fails_the_run(deck, message, tmp_path):
     # 0.06 u = 1.8 - 0.03 u at u = 20 ps, 0.06 * 20 = 1.2 V
     ("crossing_high.sp", 120, 1.2),
     # swings of 0.01 to 1.81 V and -0.01 to 1.79 V
-    ("crossing_level_above.sp", 115, 0.91),
-    ("crossing_level_below.sp", 115, 0.89),
+    ("crossing_level_above.sp", 115, 1.31),
+    ("crossing_level_below.sp", 115, 1.29),
 ])
 def test_crossing(deck, delay, level, tmp_path):
     found = figures(CASES / deck, ["cross_ps", "cross_v"], tmp_path)
@@ -666,7 +666,7 @@ def test_bias_figures(tmp_path):
     assert printed(log, "margin_mv") == pytest.approx(margins, rel=1e-6)
     assert printed(log, "cascode_mv") == pytest.approx(cascodes, rel=1e-6)
 
-    # unit 2 by hand: Vgs 0.58 V, threshold 0.4 + 0.5 (sqrt(0.82) - sqrt(0.7)) = 0.4344 V
+    # unit 2 worked out: Vgs 0.58 V, threshold 0.4 + 0.5 (sqrt(0.82) - sqrt(0.7)) = 0.4344 V
     assert margins[1] == pytest.approx((0.3 - 0.12 - (0.58 - 0.4344)) * 1e3, abs=0.1)
 
 

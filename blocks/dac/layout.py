@@ -253,26 +253,26 @@ def bias_groups(sizes):
     return groups
 
 
-def dac_bias(sizes, name="dac_bias"):
+def rows_cell(name, groups, ports):
+    """A cell of device rows with its ports labelled on their trunks; returns it and its anchors."""
     design = Design(name=name, libname="javor")
-    anchors = rows.draw_rows(design, sky130a.placement_grid(), bias_groups(sizes), ports=BIAS_PORTS)
+    anchors = rows.draw_rows(design, sky130a.placement_grid(), groups, ports=ports)
     for net, box in anchors["ports"].items():
         draw.label(design, net, "met3", box)
-    return design
+    return design, anchors
+
+
+def dac_bias(sizes, name="dac_bias"):
+    return rows_cell(name, bias_groups(sizes), BIAS_PORTS)[0]
 
 
 def dac_retimer(sizes, name="dac_retimer"):
-    design = Design(name=name, libname="javor")
-    anchors = rows.draw_rows(design, sky130a.placement_grid(), retimer_groups(sizes), ports=RETIMER_PORTS)
-    for net, box in anchors["ports"].items():
-        draw.label(design, net, "met3", box)
-    return design
+    return rows_cell(name, retimer_groups(sizes), RETIMER_PORTS)[0]
 
 
 def retimer_frame(sizes):
-    """Width of one retimer, the x of its clk and t trunks and the y of its edges, from its origin."""
-    design = Design(name="frame", libname="javor")
-    anchors = rows.draw_rows(design, sky130a.placement_grid(), retimer_groups(sizes), ports=RETIMER_PORTS)
+    """Width of one retimer, the x of its ckb and t trunks and the y of its edges, from its origin."""
+    design, anchors = rows_cell("frame", retimer_groups(sizes), RETIMER_PORTS)
     (left, _), (right, _) = draw.extent(design)
     return {"width": right - left, "bottom": anchors["bottom"], "top": anchors["top"],
             "ports": {net: int(draw.centre(box)[0]) for net, box in anchors["ports"].items()}}

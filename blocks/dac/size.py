@@ -46,7 +46,7 @@ WIRING_FF = 15.0
 WINDOW_V = 0.08
 WINDOW_STEP = 0.005
 
-# The bias block is sized by hand, not searched. Its shift puts vcas 0.38 V above vb at tt, which
+# The bias block's sizes come from its schematic runs at every corner, not from the search. Its shift puts vcas 0.38 V above vb at tt, which
 # centres the shift's spread over the corners on the window, so it must be set again when the window moves.
 BIAS_BRANCH = {"mirror_w": 16.0, "mirror_l": 2.0, "shift_l": 18.78, "shift_segments": 4}
 

@@ -1,9 +1,9 @@
-crossing method on a gate pair crossing at 0.91 V, just above half the supply
+crossing method on a gate pair crossing at 1.31 V, just above the crossing-level bound
 
-* both gates swing between 0.01 and 1.81 V over 1100 to 1130 ps, so they cross at 1115 ps,
-* 115 ps after the clock edge at 1 ns, at (0.01 + 1.81) / 2 = 0.91 V
-vp p 0 pwl(0 0.01 1100p 0.01 1130p 1.81)
-vn n 0 pwl(0 1.81 1100p 1.81 1130p 0.01)
+* both gates swing between 0.83 and 1.79 V over 1100 to 1130 ps, so they cross at 1115 ps,
+* 115 ps after the clock edge at 1 ns, at (0.83 + 1.79) / 2 = 1.31 V
+vp p 0 pwl(0 0.83 1100p 0.83 1130p 1.79)
+vn n 0 pwl(0 1.79 1100p 1.79 1130p 0.83)
 
 .control
 tran 1p 2n 0 1p

@@ -1,9 +1,9 @@
-crossing method on a gate pair crossing at 0.89 V, just below half the supply
+crossing method on a gate pair crossing at 1.29 V, just below the crossing-level bound
 
-* both gates swing between -0.01 and 1.79 V over 1100 to 1130 ps, so they cross at 1115 ps,
-* 115 ps after the clock edge at 1 ns, at (-0.01 + 1.79) / 2 = 0.89 V
-vp p 0 pwl(0 -0.01 1100p -0.01 1130p 1.79)
-vn n 0 pwl(0 1.79 1100p 1.79 1130p -0.01)
+* both gates swing between 0.79 and 1.79 V over 1100 to 1130 ps, so they cross at 1115 ps,
+* 115 ps after the clock edge at 1 ns, at (0.79 + 1.79) / 2 = 1.29 V
+vp p 0 pwl(0 0.79 1100p 0.79 1130p 1.79)
+vn n 0 pwl(0 1.79 1100p 1.79 1130p 0.79)
 
 .control
 tran 1p 2n 0 1p

@@ -1,0 +1,41 @@
+DAC bias block
+==============
+
+``dac_bias`` sets the gate bias of the DAC's current sources from the 10 uA that the bandgap's bias output sinks into the iref pin, and generates the cascode gate voltage vcas from that current alone. The iref pin is also the gate line vb of ``dac_core``. iref flows through a cascode of one tenth of a unit's cascode width into the replica segment of the core, so the replica is diode-connected through the cascode and vb settles where one segment carries 10 uA, which sets each unit of ten segments to 100 uA. The replica's source sees the Vds of a unit segment, because its cascode has the gate and the current density of a unit's cascode. ``blocks/dac/dac_bias.spice.j2`` is the schematic, with the sizes of the ``[bias_branch]`` section of ``sizing.toml``, and ``blocks/dac/layout.py`` draws the layout.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Function
+   * - iref
+     - the DAC's reference input, sinking 10 uA, and the gate line vb of ``dac_core``
+   * - vcas
+     - cascode gates of ``dac_core``
+   * - rep
+     - drain of the core's replica segment
+   * - vdd
+     - supply of the cascode-bias branch
+   * - vss
+     - ground, the degeneration resistors and the P+ guard ring
+
+Circuit
+-------
+
+The cascode-bias branch needs no matching to the units, so its devices lie here and not in the core's array. A copy of one source segment (``xcopy`` with ``xcopy_degeneration``, gate on vb) conducts 10 uA, which a PMOS mirror (``xmirror_in``, ``xmirror_out``, 16 by 2 um) pushes into vcas. From vcas the current falls through a level shift of four res_high_po segments of 0.69 by 18.78 um (about 38 kOhm in all) to the foot of a second copy of the iref path, a cascode gated by vcas over a segment with its own degeneration. The foot therefore sits within a few millivolts of vb, every MOS and degeneration term cancels, and vcas lies above vb by the mirrored current times the shift resistance. The copy segment has no cascode, so the branch starts by itself as soon as iref lifts vb. The block draws 20 uA from vdd, against the 30 uA of the budget.
+
+The offset is a current times a resistance, so it follows the sheet resistance of res_high_po, which spans -15.6 % (ff_cold) to +18.5 % (ss_hot) of its typical value. The least offset that keeps 50 mV of source margin also moves with the corner, from about 0.26 V at ff_cold to about 0.36 V at ss_hot (the offset less the margin above 50 mV, from the schematic runs), and the shift moves the same way. The window of the ``[bias]`` section of ``sizing.toml`` (0.345 to 0.425 V) is one band for every corner, 80 mV wide, which the sizing script set for the spread of a replica bias before this block was designed. The shift spans 124 mV over the corners, so the offset leaves the window at ss_hot and ff_cold, while the source margin and the cascode margin hold at every corner. A low-W/L diode in place of the resistor spans at least 115 mV and moves the wrong way with temperature, and a current set by a transistor voltage over a resistor, which would cancel the sheet resistance, needs 100 to 190 kOhm and more than 30 uA.
+
+Layout
+------
+
+The block is drawn by ``javor.primitives.rows`` from its schematic's devices (``BIAS_ROWS`` in ``blocks/dac/layout.py``). The nfets and the resistors lie in two rows inside one P+ ring, facing each other across the ring's inner channel: the copy, its degeneration, the cascode and two shift segments below, the level path and the other two segments above. The shift's segments alternate their bottom contacts so that they join on both sides of the rows. The two pfets of the mirror lie in an N+ ring above. iref, vcas and rep leave at the bottom edge on met3. Each column of the rows is as wide as its widest device in any row, so the 16 um pfets keep one finger each: two fingers would halve their ring's height and widen two columns over the whole height of the block.
+
+Figures after extraction
+------------------------
+
+FIGURES
