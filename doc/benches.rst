@@ -221,7 +221,7 @@ Retiming testbench
 
 ``blocks/dac/benches/retiming_spread.sp`` runs the same stimulus to 11 ns only, and prints ``spread_ps`` as the larger spread of the switching edges at 5 ns (rising) and 9 ns (falling). It serves the row ``retiming_spread_mc``, at most 10 ps in each of 30 mismatch samples at tt, at about half the cost of the full testbench.
 
-The gates must cross high, so that one switch is always on. At the crossing both gates stand at the crossing level and share the unit current, and com falls to that level less the Vgs of a switch at half the unit current. The cascode under the pair stays saturated only while com stays above vcas less the cascode's threshold. ``blocks/dac/benches/crossing_bound.sp``, a testbench with no row, finds that level on ``dac_core`` and ``dac_bias``: it holds both gates of unit 1 at one level, the outputs at 0.9 V, and sweeps the level down until the cascode's Vds meets its Vdsat, read by a probe as in the bias testbench. In the run of ``signoff sim signoff/dac.toml crossing_bound`` on the extracted cells of commit 8859e25 the level was 1.181 V at tt, 1.279 V at ss_cold, 1.278 V at ss_hot, 1.095 V at ff_cold and 1.083 V at ff_hot. The bound of ``retiming_crossing``, 1.3 V, is the highest of these rounded up, and holds at every corner. It is a DC bound: during the crossing the capacitance on com carries part of the charge, so com dips less than the DC level says.
+The gates must cross high, so that one switch is always on. At the crossing both gates stand at the crossing level and share the unit current, and com falls to that level less the Vgs of a switch at half the unit current. The cascode under the pair stays saturated only while com stays above vcas less the cascode's threshold. ``blocks/dac/benches/crossing_bound.sp``, a testbench with no row, which ``signoff run`` therefore skips and ``signoff sim`` runs, finds that level on ``dac_core`` and ``dac_bias``: it holds both gates of unit 1 at one level, the outputs at 0.9 V, and sweeps the level down until the cascode's Vds meets its Vdsat, read by a probe as in the bias testbench. In the run of ``signoff sim signoff/dac.toml crossing_bound`` on the extracted cells of commit 8859e25 the level was 1.181 V at tt, 1.279 V at ss_cold, 1.278 V at ss_hot, 1.095 V at ff_cold and 1.083 V at ff_hot. The bound of ``retiming_crossing``, 1.3 V, is the highest of these rounded up, and holds at every corner. It is a DC bound: during the crossing the capacitance on com carries part of the charge, so com dips less than the DC level says.
 
 Each crossing is searched from the falling clock edge 1 ns before its rising edge to the next rising edge, 2 ns after it. A gate pair that switches back inside that window, as a return-to-zero stage would at the falling edge, crosses twice, so the measurement ends the run instead of printing a figure. The hold windows open 400 ps after an edge, which leaves the delay bound and the gate edges behind, and close at the next rising edge. Each therefore holds a falling clock edge with the complement of the code on t, where a leaking retimer would move its gates.
 

@@ -38,4 +38,53 @@ The block is drawn by ``javor.primitives.rows`` from its schematic's devices (``
 Figures after extraction
 ------------------------
 
-FIGURES
+The figures come from ``signoff run signoff/dac.toml`` in the work tree at commit 69677bf, on the extracted ``dac_bias`` and ``dac_core``, read from ``build/signoff/dac/spec/values.csv``. The testbench is described in ``doc/benches.rst``. Without mismatch the three units are alike at DC, and they print the same figures to the last digit, so the table gives one value for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 16 14 14 14 14
+
+   * - Corner
+     - vb_v (0.6 to 1.2)
+     - vcas_offset_v (0.345 to 0.425)
+     - unit_ua (98 to 102)
+     - margin_mv (50 or more)
+     - cascode_mv (0 or more)
+     - supply_ua (30 or less)
+   * - tt
+     - 0.734
+     - 0.379
+     - 100.1
+     - 127.8
+     - 157.8
+     - 20.2
+   * - ss_cold
+     - 0.799
+     - 0.404
+     - 100.1
+     - 176.1
+     - 144.6
+     - 20.0
+   * - ss_hot
+     - 0.714
+     - **0.447**
+     - 100.1
+     - 134.8
+     - 55.6
+     - 20.2
+   * - ff_cold
+     - 0.745
+     - **0.323**
+     - 100.1
+     - 113.3
+     - 239.7
+     - 20.4
+   * - ff_hot
+     - 0.657
+     - 0.359
+     - 100.1
+     - 69.0
+     - 157.1
+     - 20.6
+
+Every row of the block is met except the vcas window at ss_hot and ff_cold, for the reason given above. The block measures 15.4 by 72.0 um, 1,111 um2 against the bias block's 500 um2 budget line, because its 16 um devices are one finger each and its six resistors are 16 to 19 um long. The 30-sample mismatch of the offset was not run in signoff; a schematic run at tt gave a sigma of 6.8 mV.

@@ -224,8 +224,18 @@ Where the test or run comes with a later build step (architecture, Build order),
      - blocks acceptance at ss_cold
      - The master's clocked inverter, its output inverter and its feedback are sized apart, the clocked inverter's pfets at 4 um.
      - Schematic runs at every corner (``doc/retiming.rst``), and row ``retiming_delay`` at ss_cold.
+   * - 43
+     - On the extracted latch row the retimer's crossing delay is 212 ps at tt and 274 ps at ss_cold against the 200 ps row, where the schematic gave 118 and 150 ps. The rows' wiring adds 5 to 14 fF to each inner net, as much as the gates on it, and the falling gate edge, which sets the crossing, runs through five stages (leaf inverter, local inverter, PMOS-precharged latch, hold pull-up, driver). The row's supply current is 0.63 to 0.77 mA against the 0.55 mA budget line for the same reason.
+     - degrades margin, and may block the settling rows of the DAC top at the slow corners
+     - None committed in this build step. In a scratch copy of the tree, a second local clock pfet, doubled tails and hold pull-ups, and rows rearranged to shorten the late path brought the extracted delay at ss_cold to about 190 ps, with the crossing level at 1.24 to 1.34 V, and a restructured path (separate local clocks for the master and the latches) was being tried. Those results were not brought into the committed design.
+     - Rows ``retiming_delay`` and ``retiming_supply`` (stretch, missed), and the hand estimate in ``doc/retiming.rst`` (174 ps against 235 ps at tt).
+   * - 44
+     - The latch row measures 3,291 um2 and the bias block 1,111 um2, against budget lines of 700 and 500 um2. With the core's 5,374 um2 the three come to 9,776 um2 before the top's own wiring, against the locked area row of 10,000 um2. Each device row of the primitive sits in a ring of its own with channels on both sides, every column of a block is as wide as its widest device in any row, and the 16 um devices of the bias block are drawn with one finger.
+     - may block acceptance of the DAC top's area row
+     - None in this build step. Two rows of one kind in one ring, columns of their own width in each ring, and fingered wide devices would each take area back; the DAC top must take it back before its area row can be met.
+     - Figures ``dac_retiming.area_um2`` and ``dac_bias.area_um2`` in ``signoff run``.
 
 Open questions
 --------------
 
-Two results depend on device sizes and cannot be judged from the architecture: the settling time at the slow corners, and the switching spread over mismatch. The mismatch of the kit's nfet_01v8 is about four times larger at minimum size, so the latch devices must be drawn above minimum.
+The settling time at the slow corners depends on device sizes and the retimers' delay, and is judged only when the DAC top is built. The switching spread over mismatch is now measured on the extracted latch row: at most 2.83 ps over 30 samples at tt, against 10 ps.

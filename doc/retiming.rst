@@ -54,4 +54,95 @@ The retimer is drawn by ``javor.primitives.rows`` from its schematic's devices i
 Figures after extraction
 ------------------------
 
-FIGURES
+The figures come from ``signoff run signoff/dac.toml`` in the work tree at commit 69677bf, read from ``build/signoff/dac/spec/values.csv``. The three retimers agree within 0.3 ps and 2 mV at every corner, so each cell of the table gives the largest of the three (the lowest for the crossing level). The testbench is described in ``doc/benches.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - insertion_ps (30 or less)
+     - delay_ps (200 or less)
+     - crossing_v (1.3 or more)
+     - hold_mv (100 or less)
+     - spread_ps (10 or less)
+     - supply_ma (0.55 or less)
+   * - tt
+     - 19.2
+     - **212.5**
+     - 1.696
+     - 3.4
+     - 0.21
+     - **0.687**
+   * - ss_cold
+     - 20.7
+     - **273.6**
+     - 1.604
+     - 2.9
+     - 0.18
+     - **0.630**
+   * - ss_hot
+     - 24.0
+     - **267.6**
+     - 1.630
+     - 3.5
+     - 0.29
+     - **0.667**
+   * - ff_cold
+     - 14.9
+     - 160.1
+     - 1.724
+     - 4.4
+     - 0.13
+     - **0.709**
+   * - ff_hot
+     - 18.0
+     - 176.0
+     - 1.765
+     - 4.8
+     - 0.17
+     - **0.768**
+
+Over 30 mismatch samples at tt the spread of the three switching instants (``retiming_spread_mc``) ranged from 0.70 to 2.83 ps against 10 ps.
+
+The delay misses its 200 ps row at tt and at both slow corners, and the supply current misses the 0.55 mA of the latches' budget line at every corner (both stretch rows, printed as missed). At schematic level the same circuit gave 118 to 150 ps and 0.32 to 0.42 mA. The wiring of the rows adds 5 to 14 fF to each inner net (``signoff extract``), as much as the gates on it, and the late path runs through five stages. The gates cross far higher than the bound asks (1.6 to 1.77 V), because the falling edge comes well after the rising one, so the delay is set by the falling edge alone. The locked rows that these figures feed belong to the DAC top: its supply row (1.2 mA) keeps room for 0.77 mA here with 0.33 mA of units and bias, and its settling rows (400 ps from the pin) keep about 130 ps after a 270 ps retimer for the switch edge and the settling of com, against 110 ps of core settling at ss_hot.
+
+Hand estimate of the delay
+--------------------------
+
+Each stage of the late path is taken as its load charged through half the supply by the on-current of its driver, t = C (vdd / 2) / I, with a step at its input. The on-currents at tt, |Vgs| = |Vds| = 1.8 V and l = 0.15 um, are 476 uA per um for nfet_01v8 and 183 uA per um for pfet_01v8 (one operating point in ngspice). The load of a node is its wiring in the extracted retimer, 1.75 fF per um of gate on it and 0.8 fF (nfet) or 1.0 fF (pfet) per um of drain or source on it. The falling gate also carries one switch gate of 16 um and the testbench's 5 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16
+
+   * - Stage
+     - Load (fF)
+     - Drive (mA)
+     - Delay (ps)
+   * - clk pin to ck, two 4 um leaf nfets
+     - 47.4
+     - 3.81
+     - 11.2
+   * - ck to clk, the 4 um local pfet
+     - 36.8
+     - 0.73
+     - 45.2
+   * - clk to pa, three 4 um nfets in series
+     - 29.9
+     - 0.63
+     - 42.4
+   * - pa to hn, the 4 um hold pull-up
+     - 42.2
+     - 0.73
+     - 51.8
+   * - hn to swn, the 4 um driver nfet
+     - 49.3
+     - 1.90
+     - 23.3
+   * - sum, clk pin to swn at half the supply
+     -
+     -
+     - 174
+
+On the extracted latch row at tt (``run.sp`` of the ``signoff sim signoff/dac.toml retiming --corner tt`` run at commit 8859e25, with the inner nodes saved), swn crossed half the supply 235 ps after the clk pin, and ck, the local clk and hn crossed it at 19, 69 and 198 ps. The estimate lies 26 % under the simulation, the shortfall of step inputs against the real edges, and within a factor of 2 as the check asks. The crossing itself comes earlier than swn's half-supply point, at 212 ps, because the gates cross at 1.7 V.
