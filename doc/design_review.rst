@@ -227,7 +227,7 @@ Where the test or run comes with a later build step (architecture, Build order),
    * - 43
      - On the extracted latch row the retimer's crossing delay is 212 ps at tt and 274 ps at ss_cold against the 200 ps row, where the schematic gave 118 and 150 ps. The rows' wiring adds 5 to 14 fF to each inner net, as much as the gates on it, and the falling gate edge, which sets the crossing, runs through five stages (leaf inverter, local inverter, PMOS-precharged latch, hold pull-up, driver). The row's supply current is 0.63 to 0.77 mA against the 0.55 mA budget line for the same reason.
      - degrades margin, and may block the settling rows of the DAC top at the slow corners
-     - None committed in this build step. In a scratch copy of the tree, a second local clock pfet, doubled tails and hold pull-ups, and rows rearranged to shorten the late path brought the extracted delay at ss_cold to about 190 ps, with the crossing level at 1.24 to 1.34 V, and a restructured path (separate local clocks for the master and the latches) was being tried. Those results were not brought into the committed design.
+     - None committed in this build step. A tuning run in a scratch copy of the tree (a second local clock pfet, doubled tails and hold pull-ups, and rows rearranged to shorten the late path, then separate local clocks for the master and the latches) logged delays of about 190 to 195 ps at the slow corners with crossing levels of 1.24 to 1.42 V. Those runs were not repeated here, and their changes were not brought into the committed design.
      - Rows ``retiming_delay`` and ``retiming_supply`` (stretch, missed), and the hand estimate in ``doc/retiming.rst`` (174 ps against 235 ps at tt).
    * - 44
      - The latch row measures 3,291 um2 and the bias block 1,111 um2, against budget lines of 700 and 500 um2. With the core's 5,374 um2 the three come to 9,776 um2 before the top's own wiring, against the locked area row of 10,000 um2. Each device row of the primitive sits in a ring of its own with channels on both sides, every column of a block is as wide as its widest device in any row, and the 16 um devices of the bias block are drawn with one finger.
