@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists layouts signoff test sizing clean check-placement
+.PHONY: all netlists layouts signoff test sizing clean check-placement step-check
 
 all: netlists layouts
 
@@ -21,6 +21,10 @@ signoff: all
 # checks the built layout as it is, so run 'make layouts' first
 check-placement:
 	$(PYTHON) -m javor.checks.placement build/mag/dac_core.mag --gate vb --groups cs1,cs2,cs3,rep --leaf build/leaf --work build/placement/dac_core
+
+# the retiming bench at its committed step against a 1 ps step, at tt and ss_cold (about 2 minutes, not in CI)
+step-check:
+	$(PYTHON) blocks/dac/benches/step_check.py
 
 test:
 	$(PYTHON) -m pytest -q -n $(JOBS) tests

@@ -144,6 +144,31 @@ def test_broken_settling_fails_the_run(deck, message, tmp_path):
     assert_fails(deck, rf"settle\.inc {message}", tmp_path)
 
 
+# settle.inc as cells_step.sp calls it, with the clock edge at 1 ns, the final value over 2.6 to
+# 2.95 ns and a step from -300 to 300 uA, so the band is 6 uA wide on either side
+
+@pytest.mark.parametrize("deck, expected", [
+    # 294 uA halfway from 288 uA to 300 uA over 1337 to 1361 ps and over 1339 to 1363 ps
+    ("settle_349ps.sp", 349),
+    ("settle_351ps.sp", 351),
+    # the same currents timed from the latest gate crossing at 1.2 ns
+    ("settle_149ps.sp", 149),
+    ("settle_151ps.sp", 151),
+])
+def test_settling_of_the_cells(deck, expected, tmp_path):
+    assert figure("settle_ps", deck, tmp_path) == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("inside, outside, rows", [
+    ("settle_349ps.sp", "settle_351ps.sp", ["cells_settle_rise", "cells_settle_fall"]),
+    ("settle_149ps.sp", "settle_151ps.sp", ["cells_crossing_rise", "cells_crossing_fall"]),
+])
+def test_cells_settling_bounds_lie_between_the_close_cases(inside, outside, rows, tmp_path):
+    low, high = figure("settle_ps", inside, tmp_path), figure("settle_ps", outside, tmp_path)
+    for row in rows:
+        assert low < ROWS[row]["max"] < high, row
+
+
 # crossing.inc, with the clock edge at 1 ns and the window from 1 to 2 ns
 
 @pytest.mark.parametrize("deck, delay, level", [
@@ -285,6 +310,41 @@ def test_broken_mean_fails_the_run(deck, message, tmp_path):
     assert_fails(deck, rf"mean\.inc {message}", tmp_path)
 
 
+# departure.inc, with the departure at 1 ns and the settled value at 3 ns unless the deck says otherwise
+
+@pytest.mark.parametrize("deck, expected", [
+    # halfway down from 0.98 and 1.02 mV above 0.7 V, over 0.5 to 1.5 ns
+    ("departure_0p49mv.sp", 0.49),
+    ("departure_0p51mv.sp", 0.51),
+    # halfway up from 0.6 mV below
+    ("departure_below.sp", 0.3),
+    # 1 mV over 4 ns, read at 1 and 2.6 ns
+    ("departure_drift.sp", 0.4),
+])
+def test_departure(deck, expected, tmp_path):
+    assert figure("departure_mv", deck, tmp_path) == pytest.approx(expected, rel=1e-6)
+
+
+def test_departure_bounds_lie_between_the_close_cases(tmp_path):
+    low, high = figure("departure_mv", "departure_0p49mv.sp", tmp_path), figure("departure_mv", "departure_0p51mv.sp", tmp_path)
+    for row in ("cells_vb_departure", "cells_vcas_departure"):
+        assert low < ROWS[row]["max"] < high, row
+
+
+@pytest.mark.parametrize("deck, message", [
+    ("departure_no_node.sp", "needs departure_t and departure_v"),
+    ("departure_short_node.sp", "needs departure_t and departure_v"),
+    ("departure_unordered.sp", "needs departure_t in time order"),
+    ("departure_no_reference.sp", "needs departure_at and departure_ref"),
+    ("departure_two_instants.sp", "needs departure_at and departure_ref"),
+    ("departure_reversed.sp", "needs departure_at before departure_ref"),
+    ("departure_late.sp", "needs departure_at before departure_ref"),
+    ("departure_early.sp", "needs departure_at before departure_ref"),
+])
+def test_broken_departure_fails_the_run(deck, message, tmp_path):
+    assert_fails(deck, rf"departure\.inc {message}", tmp_path)
+
+
 # spread.inc
 
 @pytest.mark.parametrize("deck, expected", [
@@ -308,7 +368,7 @@ def test_too_few_instants_fail_the_run(deck, tmp_path):
 
 
 def test_cases_use_the_bench_measurements():
-    for measurement in ("rout", "settle", "crossing", "edge", "hold", "mean", "spread"):
+    for measurement in ("rout", "settle", "crossing", "edge", "hold", "mean", "spread", "departure"):
         decks = sorted(CASES.glob(f"{measurement}_*.sp"))
         assert decks, measurement
         for deck in decks:
@@ -318,10 +378,13 @@ def test_cases_use_the_bench_measurements():
     assert INCLUDE.findall((BENCHES / "core_mismatch.sp").read_text()) == [STANDIN]
     assert INCLUDE.findall((BENCHES / "retiming.sp").read_text()) == [
         "edge.inc", "crossing.inc", "spread.inc", "hold.inc", "hold.inc", "mean.inc"]
+    assert INCLUDE.findall((BENCHES / "cells_step.sp").read_text()) == [
+        "crossing.inc", "spread.inc", "settle.inc", "settle.inc", "departure.inc", "departure.inc"]
 
 
 @pytest.mark.parametrize("measurement, prefix", [
     ("crossing", "cross"), ("edge", "edge"), ("hold", "hold"), ("mean", "mean"), ("spread", "spread"),
+    ("departure", "departure"),
 ])
 def test_measurement_keeps_its_own_names(measurement, prefix):
     # the testbench runs several measurements on one plot, so none may touch another's vectors
@@ -501,7 +564,7 @@ def test_retiming_stimulus():
     assert source_points(deck, "vt") == expected
 
     # the run ends before the rising edge after the last, which the window of the last crossing reaches
-    run = re.search(r"(?m)^tran 1p (\d+)n 0 1p$", deck)
+    run = re.search(r"(?m)^tran 5p (\d+)n 0 5p$", deck)
     assert run and float(run[1]) * 1000 == edges[-1] + 2000
 
 
@@ -522,6 +585,121 @@ def test_retiming_instantiates_the_cells():
     on_vdd = sorted(words[0] for words in elements[1:] if "vdd" in words[1:-1])
     assert on_vdd == ["vsupply", "xdut"]
     assert not re.search(r"(?im)^[xm]\S*\s.*\b[wl]\s*=", deck)
+
+
+# cells_step testbench on the ideal cells of cells_ideal.sp
+
+CELLS_STEP_CODES = [0, 0, 0, 1, 1, 1, 0, 0, 0]
+
+
+def ideal_cells(rise, fall, settle, vb, vcas, tmp_path):
+    """cells_step.sp on the ideal cells, with crossing delays and settling times in ps and bias moves in mV."""
+    parameters = {f"rise{k}": f"{value}p" for k, value in enumerate(rise, 1)}
+    parameters |= {f"fall{k}": f"{value}p" for k, value in enumerate(fall, 1)}
+    parameters |= {"settle_rise": f"{settle[0]}p", "settle_fall": f"{settle[1]}p",
+                   "vb_rise": f"{vb[0]}m", "vb_fall": f"{vb[1]}m",
+                   "vcas_rise": f"{vcas[0]}m", "vcas_fall": f"{vcas[1]}m"}
+    text = INCLUDE.sub(lambda match: f".include {(BENCHES / match[1]).resolve()}",
+                       (BENCHES / "cells_step.sp").read_text())
+    title, rest = text.split("\n", 1)
+    values = " ".join(f"{name}={value}" for name, value in parameters.items())
+    deck = tmp_path / "cells_step.sp"
+    deck.write_text(f"{title}\n.param {values}\n.include {CASES / 'cells_ideal.sp'}\n{rest}")
+    return deck
+
+
+@pytest.mark.parametrize("rise, fall, vb, vcas", [
+    # the larger spread and vcas move at the rising change and the larger vb move at the falling one
+    ((150, 190, 160), (160, 150, 175), (0.3, -0.45), (-0.8, 0.2)),
+    # and the reverse
+    ((160, 150, 175), (150, 190, 160), (-0.45, 0.3), (0.2, -0.8)),
+])
+def test_cells_step_figures(rise, fall, vb, vcas, tmp_path):
+    settle = (330, 340)
+    log = clean_log(ideal_cells(rise, fall, settle, vb, vcas, tmp_path), tmp_path)
+    assert printed(log, "settle_rise_ps") == pytest.approx([settle[0]], rel=1e-6)
+    assert printed(log, "settle_fall_ps") == pytest.approx([settle[1]], rel=1e-6)
+
+    # timed from the latest of the three crossings, a different unit in each direction
+    assert printed(log, "crossing_rise_ps") == pytest.approx([settle[0] - max(rise)], rel=1e-6)
+    assert printed(log, "crossing_fall_ps") == pytest.approx([settle[1] - max(fall)], rel=1e-6)
+
+    # 40 ps at one change and 25 ps at the other
+    assert printed(log, "spread_ps") == pytest.approx([40], rel=1e-6)
+    assert printed(log, "vb_departure_mv") == pytest.approx([0.45], rel=1e-6)
+    assert printed(log, "vcas_departure_mv") == pytest.approx([0.8], rel=1e-6)
+
+
+def stimulus_points(codes):
+    """The pwl points of t for these codes at the rising edges from 1 ns, in ps and in units of vdd."""
+    edges = [1000 + 2000 * k for k in range(len(codes))]
+    level, changes = codes[0], []
+    for edge, code in zip(edges, codes):
+        if level != code:
+            changes.append((edge - 200, code))
+        level = 1 - code
+        changes.append((edge + 100, level))
+    points = [(0.0, float(codes[0]))]
+    for time, value in changes:
+        points += [(time - 15, 1.0 - value), (time + 15, float(value))]
+    return points
+
+
+def test_cells_step_stimulus():
+    deck = (BENCHES / "cells_step.sp").read_text()
+    clock = re.compile(r"(?m)^vclk .*$")
+    assert clock.findall(deck) == clock.findall((BENCHES / "retiming.sp").read_text())
+    assert source_points(deck, "vt") == stimulus_points(CELLS_STEP_CODES)
+
+    # the run ends just past the last edge, where the last departure is read, with a 5 ps step
+    last = 1000 + 2000 * (len(CELLS_STEP_CODES) - 1)
+    run = re.findall(r"(?m)^tran 5p (\S+)n 0 5p$", deck)
+    assert len(run) == 1
+    assert last < float(run[0]) * 1000 <= last + 100
+
+
+def cell_ports(name):
+    with open(ROOT / "signoff" / "dac.toml", "rb") as handle:
+        cells = tomllib.load(handle)["cell"]
+    return next(cell["ports"] for cell in cells if cell["name"] == name).split()
+
+
+def test_cells_step_wires_the_cells_as_the_dac():
+    deck = (BENCHES / "cells_step.sp").read_text()
+    circuit, control = deck.split(".control")
+    instances = {words[-1]: words[1:-1] for words in map(str.split, circuit.splitlines())
+                 if words and words[0].startswith("x")}
+    assert set(instances) == {"dac_retiming", "dac_core", "dac_bias"}
+    retiming = ["t" if port in ("t0", "t1", "t2") else port for port in cell_ports("dac_retiming")]
+    assert instances["dac_retiming"] == retiming
+    assert instances["dac_core"] == ["iref" if port == "vb" else port for port in cell_ports("dac_core")]
+    assert instances["dac_bias"] == cell_ports("dac_bias")
+    assert not re.search(r"(?im)^[xm]\S*\s.*\b[wl]\s*=", deck)
+
+    assert re.search(r"(?m)^vsupply vdd 0 \{vdd\}$", deck)
+    assert re.search(r"(?m)^vground vss 0 0$", deck)
+    assert re.search(r"(?m)^iref vdd iref 10u$", deck)
+
+    # each load returned to node 0, with a meter between it and the pin
+    for side in "pn":
+        assert re.search(rf"(?m)^vpin{side} load{side} out{side} 0$", deck)
+        assert re.search(rf"(?m)^rload{side} load{side} source{side} 50$", deck)
+        assert re.search(rf"(?m)^vsource{side} source{side} 0 0\.9$", deck)
+        assert re.search(rf"(?m)^cload{side} load{side} 0 100f$", deck)
+
+    # every unit on outn, the first code
+    hold = [f"v(xretiming.xretimer{k}.hp)={{vdd}} v(xretiming.xretimer{k}.hn)=0" for k in (1, 2, 3)]
+    assert re.findall(r"(?m)^\.ic (.*)$", deck) == [" ".join(hold)]
+
+    lines = [line.strip() for line in control.splitlines()]
+    first = next(k for k, line in enumerate(lines) if re.match(r"(tran|op|dc|ac|noise)\b", line))
+    assert "set num_threads=1" in lines[:first]
+    saved = [line.split()[1:] for line in lines[:first] if line.startswith("save ")]
+    assert saved == [[f"v({gate}{k})" for k in (1, 2, 3) for gate in ("swp", "swn")]
+                     + ["i(vpinp)", "i(vpinn)", "v(iref)", "v(vcas)"]]
+
+    # no trapezoidal ringing in the pin currents
+    assert re.findall(r"(?m)^\.options .*$", circuit) == [".options method=gear"]
 
 
 # bias stand-in and the core's replica segment

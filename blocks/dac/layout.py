@@ -393,6 +393,10 @@ def dac_retiming(sizes, name="dac_retiming"):
             (x0, y0), (x1, y1) = anchors["ports"][net]
             draw.label(design, f"{net}{index}", "met3", [[x0, y0], [x1, y1]])
 
+        # hold nodes, for the .ic of a testbench on the joined cells
+        for net in ("hp", "hn"):
+            draw.label(design, f"{net}{index}", "met3", anchors["trunks"][net])
+
         # supply trunks up to their buses
         for net, depth in SUPPLY_BUSES.items():
             x = int(draw.centre(anchors["ports"][net])[0])

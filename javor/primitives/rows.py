@@ -281,7 +281,8 @@ def draw_rows(design, grid, groups, ports=None, origin=(0, 0), prefix="rw"):
 
     # trunks
     extent_bottom, extent_top = y0 - EDGE, top_edge + EDGE
-    boxes = {}
+    boxes, trunk_boxes = {}, {}
+    half = sky130a.WIRE["met3"]["width"] // 2
     for net, x in lanes.items():
         ys = [channels[number].y + channels[number].tracks[net] * TRACK for number in trunks[net]]
         for y in ys:
@@ -292,15 +293,14 @@ def draw_rows(design, grid, groups, ports=None, origin=(0, 0), prefix="rw"):
         elif ports.get(net) == "bottom":
             ys.append(extent_bottom)
         draw.vwire(design, "met3", x, min(ys), max(ys))
+        trunk_boxes[net] = [[x - half, min(ys)], [x + half, max(ys)]]
         if net in ports:
             end = extent_top if ports[net] == "top" else extent_bottom
-            half = sky130a.WIRE["met3"]["width"] // 2
             boxes[net] = [[x - half, end - 600], [x + half, end]] if ports[net] == "top" else \
                 [[x - half, end], [x + half, end + 600]]
 
     # supply trunks on the rings' sides, vss on the left and vdd on the right, each
     # joined to its rings at an inner channel's supply track or halfway up the ring
-    half = sky130a.WIRE["met3"]["width"] // 2
     for kind, side in (("p", "left"), ("n", "right")):
         members = [g for g in range(len(groups)) if kinds[g] == kind]
         if not members:
@@ -318,7 +318,7 @@ def draw_rows(design, grid, groups, ports=None, origin=(0, 0), prefix="rw"):
         boxes[SUPPLY[kind]] = [[x - half, extent_top - 600], [x + half, extent_top]]
 
     return {"ports": boxes, "rings": rings, "edges": edges, "tracks": [channel.tracks for channel in channels],
-            "bottom": extent_bottom, "top": extent_top, "lanes": lanes}
+            "bottom": extent_bottom, "top": extent_top, "lanes": lanes, "trunks": trunk_boxes}
 
 
 def _expansion(kind):

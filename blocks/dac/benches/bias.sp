@@ -58,6 +58,9 @@ eprobe_cascode_body3 probe_cascode_body3 vss vol='-v(xcore.cs3)'
 xprobe_cascode3 probe_cascode_drain3 probe_cascode_gate3 vss probe_cascode_body3 cascode_probe
 
 .control
+* the run folders have no .spiceinit
+set num_threads=1
+
 * Each op opens a new plot, so the supply value is kept in the const plot, which every plot sees.
 setplot const
 let supply = @vsupply[dc]

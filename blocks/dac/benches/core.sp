@@ -28,6 +28,9 @@ vother outn vss 0.9
 xdut vb vcas rep swp1 swn1 swp2 swn2 swp3 swn3 outp outn vss dac_core
 
 .control
+* the run folders have no .spiceinit
+set num_threads=1
+
 * worst of the two window ends, per unit
 * Each analysis opens a new plot, so the worst values are kept in the const plot, which every plot sees.
 setplot const

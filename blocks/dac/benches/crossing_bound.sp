@@ -26,6 +26,9 @@ eprobe_body probe_body vss vol='-v(xcore.cs1)'
 xprobe probe_drain probe_gate vss probe_body cascode_probe
 
 .control
+* the run folders have no .spiceinit
+set num_threads=1
+
 save v(level) v(xcore.com1) v(xcore.cs1) @m.xprobe.xdevice.msky130_fd_pr__nfet_01v8[vdsat]
 dc vlevel 0.8 1.8 0.005
 let cascode_mv = (v(xcore.com1) - v(xcore.cs1) - @m.xprobe.xdevice.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3

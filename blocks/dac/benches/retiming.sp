@@ -29,10 +29,13 @@ itail2 com2 vss 100u
 itail3 com3 vss 100u
 
 .control
+* the run folders have no .spiceinit
+set num_threads=1
+
 let supply = @vsupply[dc]
 save v(swp1) v(swn1) v(swp2) v(swn2) v(swp3) v(swn3) i(vsupply)
 save v(xdut.ck1) v(xdut.ck2) v(xdut.ck3)
-tran 1p 19n 0 1p
+tran 5p 19n 0 5p
 
 * insertion delay, clk pin to the falling output of each leaf inverter, at all nine edges
 let insertion_most = vector(3)

@@ -27,8 +27,11 @@ itail2 com2 vss 100u
 itail3 com3 vss 100u
 
 .control
+* the run folders have no .spiceinit
+set num_threads=1
+
 save v(swp1) v(swn1) v(swp2) v(swn2) v(swp3) v(swn3)
-tran 1p 11n 0 1p
+tran 5p 11n 0 5p
 
 * the two switching edges, rising at 5 ns and falling at 9 ns
 let spread_most = 0

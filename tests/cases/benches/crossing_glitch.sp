@@ -5,6 +5,7 @@ vp p 0 pwl(0 1.8 1500p 1.8 1530p 0.5 1560p 0.5 1590p 1.8)
 vn n 0 pwl(0 0 1500p 0 1530p 1.3 1560p 1.3 1590p 0)
 
 .control
+set num_threads=1
 tran 1p 2n 0 1p
 let cross_t = time
 let cross_p = v(p)

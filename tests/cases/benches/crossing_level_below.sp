@@ -6,6 +6,7 @@ vp p 0 pwl(0 0.79 1100p 0.79 1130p 1.79)
 vn n 0 pwl(0 1.79 1100p 1.79 1130p 0.79)
 
 .control
+set num_threads=1
 tran 1p 2n 0 1p
 let cross_t = time
 let cross_p = v(p)

@@ -4,6 +4,7 @@ vp p 0 pwl(0 0 1100p 0 1130p 1.8)
 vn n 0 pwl(0 1.8 1100p 1.8 1130p 0)
 
 .control
+set num_threads=1
 tran 1p 2n 0 1p
 let cross_t = time
 let cross_p = v(p)

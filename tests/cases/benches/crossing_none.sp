@@ -5,6 +5,7 @@ vp p 0 pwl(0 0 2500p 0 2530p 1.8)
 vn n 0 pwl(0 1.8 2500p 1.8 2530p 0)
 
 .control
+set num_threads=1
 tran 1p 3n 0 1p
 let cross_t = time
 let cross_p = v(p)

@@ -4,6 +4,7 @@ edge method on a clock that falls 31 ps after the edge at the pin, just past the
 vclkb clkb 0 pwl(0 1.8 1016p 1.8 1046p 0)
 
 .control
+set num_threads=1
 tran 1p 2n 0 1p
 let edge_t = time
 let edge_v = v(clkb)

@@ -4,6 +4,7 @@ edge method on a signal that rises through the level before it falls
 vclkb clkb 0 pwl(0 0 1000p 0 1030p 1.8 1100p 1.8 1130p 0)
 
 .control
+set num_threads=1
 tran 1p 2n 0 1p
 let edge_t = time
 let edge_v = v(clkb)

@@ -4,6 +4,7 @@ edge method with a direction that is neither 1 nor -1
 vclkb clkb 0 pwl(0 1.8 1014p 1.8 1044p 0)
 
 .control
+set num_threads=1
 tran 1p 2n 0 1p
 let edge_t = time
 let edge_v = v(clkb)

@@ -5,6 +5,7 @@ edge method on a signal that falls twice in the window
 vclkb clkb 0 pwl(0 1.8 1014p 1.8 1044p 0 1200p 0 1230p 1.8 1300p 1.8 1330p 0)
 
 .control
+set num_threads=1
 tran 1p 2n 0 1p
 let edge_t = time
 let edge_v = v(clkb)

@@ -4,6 +4,7 @@ edge method on a rising signal and a level of a third of the swing
 vclkb clkb 0 pwl(0 0 1100p 0 1130p 1.8)
 
 .control
+set num_threads=1
 tran 1p 2n 0 1p
 let edge_t = time
 let edge_v = v(clkb)

@@ -4,6 +4,7 @@ edge method on a signal that only rises in a window searched for a falling cross
 vclkb clkb 0 pwl(0 0 1000p 0 1030p 1.8)
 
 .control
+set num_threads=1
 tran 1p 2n 0 1p
 let edge_t = time
 let edge_v = v(clkb)

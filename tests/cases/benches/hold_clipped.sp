@@ -7,6 +7,7 @@ vp p 0 pwl(0 1.8 0.5n 1.8 1.5n 1.6 1.8n 1.8)
 vn n 0 pwl(0 0 1.55n 0 1.6n 0.07 1.65n 0)
 
 .control
+set num_threads=1
 tran 1p 2n 0 7p
 let hold_t = time
 let hold_p = v(p)

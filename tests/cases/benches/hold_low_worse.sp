@@ -5,6 +5,7 @@ vp p 0 pwl(0 1.8 1.2n 1.8 1.3n 1.77 1.4n 1.8)
 vn n 0 pwl(0 0 1.5n 0 1.6n 0.08 1.7n 0)
 
 .control
+set num_threads=1
 tran 1p 2n 0 1p
 let hold_t = time
 let hold_p = v(p)

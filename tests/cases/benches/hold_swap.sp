@@ -5,6 +5,7 @@ vp p 0 pwl(0 1.8 1.4n 1.8 1.43n 0)
 vn n 0 pwl(0 0 1.4n 0 1.43n 1.8)
 
 .control
+set num_threads=1
 tran 1p 2n 0 1p
 let hold_t = time
 let hold_p = v(p)

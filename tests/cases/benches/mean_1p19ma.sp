@@ -6,6 +6,7 @@ vsupply vdd 0 1.8
 iload vdd 0 pwl(0 1m 1n 1m 1.2n 2.9m 1.4n 1m 3n 1m 3.2n 2.9m 3.4n 1m)
 
 .control
+set num_threads=1
 tran 1p 5n 0 1p
 let mean_t = time
 let mean_y = -i(vsupply)

@@ -6,6 +6,7 @@ vsupply vdd 0 1.8
 iload vdd 0 pwl(0 0 2n 2m)
 
 .control
+set num_threads=1
 tran 1p 2n 0 0.3n
 let mean_t = time
 let mean_y = -i(vsupply)

@@ -4,6 +4,7 @@ vsupply vdd 0 1.8
 iload vdd 0 1m
 
 .control
+set num_threads=1
 tran 1p 5n 0 1p
 let mean_t = time
 let mean_from = 0.5n

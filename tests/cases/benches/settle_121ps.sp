@@ -5,6 +5,7 @@ vout outp 0 0.9
 iwave outp 0 pwl(0 0 100p 0 230p 98u 242p 100u)
 
 .control
+set num_threads=1
 tran 1p 1n 0 1p
 let settle_t = time
 let settle_i = -i(vout)

@@ -5,6 +5,7 @@ vout outp 0 0.9
 iwave outp 0 pwl(0 100u 100p 100u 200p 0)
 
 .control
+set num_threads=1
 tran 1p 1n 0 1p
 let settle_t = time
 let settle_i = -i(vout)

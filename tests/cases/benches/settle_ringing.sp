@@ -5,6 +5,7 @@ vout outp 0 0.9
 iwave outp 0 pwl(0 0 100p 0 200p 100u 300p 100u 400p 102u 500p 100u)
 
 .control
+set num_threads=1
 tran 1p 1n 0 1p
 let settle_t = time
 let settle_i = -i(vout)

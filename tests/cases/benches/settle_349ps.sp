@@ -1,0 +1,18 @@
+settling method on a current that enters the band 349 ps after the clock edge, just inside the 350 ps bound
+
+vout outp 0 0.9
+* -300 uA to 300 uA, 294 uA halfway from 288 uA at 1337 ps to 300 uA at 1361 ps, so at 1349 ps, 349 ps after the edge at 1 ns
+iwave outp 0 pwl(0 -300u 1100p -300u 1200p 288u 1337p 288u 1361p 300u)
+
+.control
+set num_threads=1
+tran 1p 3n 0 1p
+let settle_t = time
+let settle_i = -i(vout)
+let settle_edge = 1n
+let settle_from = 2.6n
+let settle_to = 2.95n
+.include ../../../blocks/dac/benches/settle.inc
+print settle_ps
+.endc
+.end
