@@ -1,7 +1,7 @@
 Testbenches
 ===========
 
-Every testbench is a plain ngspice deck with a title line under ``blocks/BLOCK/benches/``. signoff runs it on the extracted netlist of the block at each corner of the locked specification, and judges each figure the deck prints. Each measurement (settling, crossing, spread, averaging) lives in an include file that a test deck also runs on piecewise-linear waveforms with known answers.
+Every testbench is a plain ngspice deck with a title line under ``blocks/BLOCK/benches/``. signoff runs it on the extracted netlist of the block at each corner of the locked specification, and judges each figure the deck prints. Its run folders have no ``.spiceinit``, so every deck sets ``num_threads=1`` in its control section before the first analysis. Each measurement (settling, crossing, spread, averaging) lives in an include file that a test deck also runs on piecewise-linear waveforms with known answers.
 
 Only the DAC core and retiming testbenches are built. The DAC testbenches come with build step 3 of the architecture (Build order), and the bandgap testbenches with build step 6.
 
@@ -189,7 +189,7 @@ DAC retiming
 Retiming testbench
 ~~~~~~~~~~~~~~~~~~
 
-``blocks/dac/benches/retiming.sp`` runs one transient to 19 ns with a maximum step of 1 ps. The bit on t0 to t2 is 0, 0, 1, 1, 0, 1, 0, 1, 0 at the nine rising edges from 1 to 17 ns. Each code is complete 200 ps before the 50 % point of its edge at the pin and is replaced by its complement 100 ps after it, with 30 ps edges timed at their 50 % points. The first two edges bring the gates out of the state in which the transient starts, the repeated 1 at 7 ns must leave them alone, and every edge from 9 ns on switches them. The switching edges are therefore those at 5, 9, 11, 13, 15 and 17 ns. The testbench saves only the six gate voltages, the three leaf clocks and the current of the vdd source.
+``blocks/dac/benches/retiming.sp`` runs one transient to 19 ns with a maximum step of 5 ps. ``make step-check`` runs it at tt and ss_cold both as committed and with a 1 ps step, and fails unless every delay, insertion and spread figure agrees within 0.5 ps and every voltage figure within 1 mV. The bit on t0 to t2 is 0, 0, 1, 1, 0, 1, 0, 1, 0 at the nine rising edges from 1 to 17 ns. Each code is complete 200 ps before the 50 % point of its edge at the pin and is replaced by its complement 100 ps after it, with 30 ps edges timed at their 50 % points. The first two edges bring the gates out of the state in which the transient starts, the repeated 1 at 7 ns must leave them alone, and every edge from 9 ns on switches them. The switching edges are therefore those at 5, 9, 11, 13, 15 and 17 ns. The testbench saves only the six gate voltages, the three leaf clocks and the current of the vdd source.
 
 ``insertion_ps``, ``delay_ps``, ``crossing_v`` and ``hold_mv`` are printed three times each, in retimer order, and ``spread_ps`` and ``supply_ma`` once.
 
@@ -302,6 +302,90 @@ The testbench also runs whole on ``tests/cases/benches/retiming_ideal.sp``, whos
      - 0.85 mA, from 0.2, 0.3 and 0.25 mA and 200 fC at each of the two edges in the 4 ns window
 
 A glitch that takes retimer 3's gates across each other and back at 14.6 ns ends the run in ``crossing.inc``. The test also reads the clk and t sources back from the testbench and checks every edge of t against the setup and hold rule, and checks that only the retimers and the supply source sit on vdd, with each load's tail sunk to vss.
+
+cells_step
+----------
+
+``blocks/dac/benches/cells_step.sp`` runs the three extracted cells of the DAC, ``dac_retiming``, ``dac_core`` and ``dac_bias``, wired as the DAC, before the top exists. It steps the code from 0 to 3 and back, and reads how long the output current takes to settle, how far apart the three units switch and how far a code change moves the bias nodes. signoff supplies the three cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Net
+     - Connection in the testbench
+   * - clk
+     - ideal 500 MHz pulse from 0 to vdd with 30 ps edges, rising 50 % points at 1 ns + k * 2 ns, as in the retiming testbench
+   * - t
+     - one ideal source on t0 to t2 of ``dac_retiming``
+   * - iref
+     - ideal 10 uA from vdd, into the iref pin of ``dac_bias`` and the vb pin of ``dac_core``
+   * - vcas, rep
+     - between ``dac_bias`` and ``dac_core``
+   * - swp1 to swp3, swn1 to swn3
+     - from ``dac_retiming`` to ``dac_core``
+   * - outp, outn
+     - each through a 0 V meter at the pin to an ideal 0.9 V source behind 50 ohm, in parallel with 100 fF, with the source and the capacitor returned to node 0
+   * - vdd, vss
+     - ideal source at the supply of the corner, and 0 V
+
+The code is 0 at the rising edges at 1, 3 and 5 ns, 3 at 7, 9 and 11 ns, and 0 again at 13, 15 and 17 ns. Each code is complete 200 ps before its edge and turns to its complement 100 ps after it, as in the retiming testbench. The transient starts from an operating point in which ``.ic`` sets each retimer's hold nodes to code 0 (hp at vdd and hn at 0, so that the inverting drivers put every unit on outn). The nodes are named as in the schematic (``xretiming.xretimer1.hp``), and ``dac_retiming`` labels them hp1 to hp3 and hn1 to hn3 on their trunks in its top cell. The run ends at 17.05 ns, just past the last edge that a figure reads, with a maximum step of 5 ps, and saves only the six gates, the two pin meters, vb and vcas.
+
+The testbench integrates with Gear's method. Under the trapezoidal rule the pin currents ring by several uA after each switching edge, alternating in sign from one time point to the next, and the 1 % band of 6 uA reads that ringing as late settling. On the extracted cells at tt, Gear's method moved the gate crossings by under 0.1 ps against the trapezoidal rule, and changed the cost of the run by no measurable amount.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Figure
+     - Method
+     - Row (stretch, every corner)
+   * - ``settle_rise_ps``, ``settle_fall_ps``
+     - from the 50 % point of the clk edge at 7 ns (13 ns) to the last time the pin current of outp less that of outn lies outside its final value plus or minus 1 % of the step (``settle.inc``)
+     - ``cells_settle_rise``, ``cells_settle_fall``, at most 350 ps
+   * - ``crossing_rise_ps``, ``crossing_fall_ps``
+     - the same settling, timed from the latest of the three gate crossings (``crossing.inc``, ``settle.inc``)
+     - ``cells_crossing_rise``, ``cells_crossing_fall``, at most 150 ps
+   * - ``spread_ps``
+     - latest less earliest gate crossing, larger of the two changes (``spread.inc``)
+     - ``cells_spread``, at most 10 ps
+   * - ``vb_departure_mv``, ``vcas_departure_mv``
+     - vb or vcas at the rising edge after a change (9 and 15 ns) against its value at the last edge of the same code (11 and 17 ns), larger of the two changes (``departure.inc``)
+     - ``cells_vb_departure``, ``cells_vcas_departure``, at most 0.5 mV
+
+The final value is the mean over 1.6 to 1.95 ns after the edge, and the search runs to 1.95 ns, as in the step testbench of the DAC. ``settle.inc`` takes the step from the first point it is given, so the testbench passes it the current from 500 ps before the edge, where the current rests on the previous code, to the end of the search. Each crossing is searched from the falling clock edge before its rising edge to 2 ns after it, as in the retiming testbench. The deck also writes ngspice's own analysis time to its log (``rusage``), from which the cost of one simulated period is read for the CI budget.
+
+One run simulates 17.05 ns, 8.5 periods of the clock. At tt, on the committed latch row, ngspice's analysis took 15.6 s of one core (``signoff sim signoff/dac.toml cells_step --out build/mine/cells_step`` in the work tree at commit ca6a9a8, the five corners run side by side) and 20.5 s in the whole ``signoff run`` of the same tree, where every bench and sample ran beside it. One simulated period of the joined cells therefore costs 1.8 to 2.4 s of one core, against the 1 to 2 s that review row 22 assumed for the whole DAC top.
+
+The three cells are drawn alike, and the bias of a settled DAC barely moves, so ``spread_ps`` and the two departures can read a few femtoseconds or microvolts. The bench entry in ``signoff/dac.toml`` therefore lists them in ``as_printed``.
+
+``departure.inc`` takes ``departure_t``, ``departure_v``, ``departure_at`` and the later ``departure_ref``, and returns ``departure_mv``, the difference between the node's values at the two instants without its sign, each placed by linear interpolation. Besides the common checks, it ends the run on an instant given as more than one value, an instant outside the run, or a settled instant that does not follow the departure.
+
+Tests
+~~~~~
+
+The settling method reads 349 ps and 351 ps, either side of the 350 ps bound, on currents stepped from -300 to 300 uA with the edge at 1 ns and the final value over 2.6 to 2.95 ns. Timed from a crossing at 1.2 ns, the same currents read 149 ps and 151 ps, either side of the 150 ps bound.
+
+The departure method reads 0.49 mV and 0.51 mV, either side of the 0.5 mV bound, 0.3 mV on a node below its settled value and 0.4 mV on a node that still drifts at the later instant. A missing or short node vector, a time vector out of order, a missing or doubled instant, instants in the wrong order and an instant before or after the run each end the run.
+
+The testbench also runs whole on ``tests/cases/benches/cells_ideal.sp``. Its retimers hold two resistors as hold nodes, for the ``.ic``, and ramp their gates over 30 ps with set crossing delays at each change, its units sink 100 uA into outp or outn in proportion to their gates, and a 12 uA pulse into outp sets the last entry into the band. Its bias block moves vb and vcas by set amounts around the edges after each change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Figure
+     - Expected result on the ideal cells
+   * - ``settle_rise_ps``, ``settle_fall_ps``
+     - the set times, 330 ps and 340 ps
+   * - ``crossing_rise_ps``, ``crossing_fall_ps``
+     - the set times less the latest crossing, which falls on a different unit in each direction
+   * - ``spread_ps``
+     - 40 ps, against 25 ps at the other change
+   * - ``vb_departure_mv``, ``vcas_departure_mv``
+     - 0.45 mV and 0.8 mV, against 0.3 mV and 0.2 mV at the other change
+
+The ideal cells run twice, with the larger spread and the larger vcas move at the rising change and then at the falling one, and the larger vb move at the other. The test also reads the deck back. The cells must take the ports of ``signoff/dac.toml`` with iref on the core's vb, each load must return to node 0 through its meter, ``.ic`` must set the hold nodes to code 0, t must follow the code sequence with its setup and hold times, and one thread must be set before the transient.
 
 DAC
 ---

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The architecture and the locked specification of javor were read for faults before design work began. Each row below gives a failing case, its severity, the fix and the test or run that covers it. Rows 1 to 8 come from that first reading, rows 9 and 10 from a second reading of the same documents, row 11 records a limit of the locked rows, and rows 12 to 17 were found while the unit cell was built and signed off. Rows 18 to 22 come from a reading of build steps 2 and 3 after the unit cell was signed off, rows 23 to 29 were found while the sizing script, the placers and the resized cells were built, rows 30 to 35 while the DAC core and its placement checker were drawn, and rows 36 onwards while the retimers, the clock tree, the latch row and the bias block were built. No limit was eased for any of them.
+The architecture and the locked specification of javor were read for faults before design work began. Each row below gives a failing case, its severity, the fix and the test or run that covers it. Rows 1 to 8 come from that first reading, rows 9 and 10 from a second reading of the same documents, row 11 records a limit of the locked rows, and rows 12 to 17 were found while the unit cell was built and signed off. Rows 18 to 22 come from a reading of build steps 2 and 3 after the unit cell was signed off, rows 23 to 29 were found while the sizing script, the placers and the resized cells were built, rows 30 to 35 while the DAC core and its placement checker were drawn, and rows 36 to 44 while the retimers, the clock tree, the latch row and the bias block were built. Rows 45 to 51 come from the third review round, the design review of the DAC top, held after the latch row and the bias block were signed off. No limit was eased for any of them.
 
-Where the test or run comes with a later build step (architecture, Build order), the row names that step, and the run has not been made yet.
+Where the test or run comes with a later build step (architecture, Build order), the row names that step, and the run has not been made yet. Rows 45 to 51 name the issue that brings it instead. Rows 52 onwards were found while the latch row was redesigned and the ``cells_step`` testbench was built.
 
 .. list-table::
    :header-rows: 1
@@ -234,8 +234,68 @@ Where the test or run comes with a later build step (architecture, Build order),
      - may block acceptance of the DAC top's area row
      - None in this build step. Two rows of one kind in one ring, columns of their own width in each ring, and fingered wide devices would each take area back; the DAC top must take it back before its area row can be met.
      - Figures ``dac_retiming.area_um2`` and ``dac_bias.area_um2`` in ``signoff run``.
+   * - 45
+     - The rout testbench as first planned stepped the driven pin in a transient and held each step for 1 ns. Below about 0.93 V the switch is in triode, so each 0.1 V step couples about 6 mV into vcas, which recovers with a time constant near 14 ns. At tt code 3 gave chords of 23, 86 and 129 kOhm and then negative ones, and unit 1 alone gave 184 kOhm and then negative ones, so all five rout rows fail on a healthy DAC and the ``cascode_short`` entry catches nothing. A DC sweep of the same held state gave 6,856 kOhm.
+     - blocks acceptance
+     - The rout figures come from a transient with clk held low, t static and the hold state set by ``.ic``, with each 0.1 V step held 300 ns (about 20 time constants of vcas) and read over its last 20 ns. The deck fails unless every switch gate lies within 50 mV of its rail. A DC sweep cannot be used, because ``.nodeset`` held the state at tt but let every gate fall to 0.34 V at ss_cold. The held steps matched the DC sweep within 0.1 % at tt and held the state at ss_cold. At tt the figure is cross-checked against two transients with the clock running, each started from its own operating point.
+     - Rows ``rout_outp``, ``rout_outn`` and ``rout_cascode_unit1`` to ``rout_cascode_unit3`` and the running-clock cross-check come with the issue "The DAC's levels, rout and toggle benches", and have not been run yet. The least-chord method of ``rout.inc`` is checked now on an ideal 1 MOhm resistor.
+   * - 46
+     - The testbenches returned the 0.9 V load sources to vss, so the output currents closed their loop without passing through the vss source. The locked supply row counts the current returned through vss with the output currents included. A toggle testbench wired this way would print about 0.72 and 0.80 mA at tt and ff_hot where the true figure is about 1.02 and 1.10 mA, and show 33 % of margin where there is 8 %.
+     - the testbench measures the wrong thing
+     - The load sources and capacitors return to node 0. A known-answer test checks that the vss figure equals the vdd current plus the output currents.
+     - Row ``supply_current`` and the toggle testbench's known-answer test come with the issue "The DAC's levels, rout and toggle benches", and have not been run yet.
+   * - 47
+     - The area budget lines could not close as they were split. At the committed sizes the array with its dummy ring and the resistor row take about 4,520 um2, over the core's 4,300 um2 line, and the dummies cannot shrink because the placement checker counts only full-size devices as neighbours. The bias block does not fit beside the 40 um wide core and latch row and must be stacked, which puts the 8,000 um2 target out of reach. A 2 mV bound on the peak disturbance of vcas needs four to five times its present capacitance, which does not fit in 700 um2, while vcas is back within 0.11 mV by 1.9 ns.
+     - degrades margin, and one drafted row could not pass
+     - The core's line becomes 5,400 um2, about its drawn area, the latch row is given 2,000 um2 and the bias block 700 um2, all stacked in one column, for a DAC design target of 9,000 um2 against the locked 10,000 um2. The bias row bounds the departure of vcas at the next edge and not its peak. A sizing that minimises the drawn footprint is the later way to a smaller DAC.
+     - Figures ``dac_core.area_um2``, ``dac_retiming.area_um2`` and ``dac_bias.area_um2`` in ``signoff run`` now (row 44). Row ``area`` of the DAC top and the bias row come with the issue "The DAC top through sign-off, with its bias block redrawn and its step bench", and have not been run yet.
+   * - 48
+     - Under ``tt_mm`` of ``sky130.lib.spice``, which the specification names, the extracted ``dac_core`` gave a unit sigma of 0.377 and 0.386 % in two probes at the review, over the 0.35 % target, while signoff simulates only the combined models (0.155 to 0.175 %). No row run in CI would see a resize that raises the ``tt_mm`` figure, and with the error of a 30-sample estimate 3 sigma under ``tt_mm`` can reach about 1.45 % against the 1.5 % bound.
+     - degrades margin
+     - A stretch row of the project, ``core_mismatch_tt_mm``, runs a DC Monte Carlo of the core under ``tt_mm`` over 30 samples with 3 sigma at most 1.05 %, and any resize of the core is judged on it. signoff drops the kit's model lines from a deck, so the row needs a command bench that writes its own decks.
+     - Row ``core_mismatch_tt_mm``, not written yet, and none of the issues named in this table brings it. Until then the only run under ``tt_mm`` is the 40-unit schematic Monte Carlo of ``make sizing`` (0.344 %, row 24).
+   * - 49
+     - The settling budget gave 130 ps from the gate crossing to 1 % settling, while 133 ps at tt and 160 ps at ss_hot were measured. A latch row that met its 190 ps line would still leave 323 to 350 ps against the 320 ps target.
+     - degrades margin
+     - The latch row is given 200 ps from the clk pin to the gate crossing and 150 ps from the crossing to 1 % settling, a design target of 350 ps against the locked 400 ps.
+     - Row ``retiming_delay`` holds the latch row to 200 ps (stretch, missed by the committed latch row, row 43), and rows ``cells_settle_rise``, ``cells_settle_fall``, ``cells_crossing_rise`` and ``cells_crossing_fall`` of the ``cells_step`` testbench hold the joined cells to 350 ps and 150 ps (stretch, missed at ss_cold and ss_hot, ``doc/retiming.rst``). Rows ``settle_rise`` and ``settle_fall`` come with the step testbench of the issue "The DAC top through sign-off, with its bias block redrawn and its step bench", and have not been run yet.
+   * - 50
+     - With no initial state set, the operating point at ss_cold left every hold stage undecided and every switch gate at 0.34 V. The first edge charged the common-source nodes and kicked vcas up by 0.4 V and vb by 0.35 V, and the unit currents read three times too large for about 100 ns. Every row measured in the first 50 periods was wrong, at that corner only.
+     - the testbench measures the wrong thing
+     - Each retimer's hold nodes are labelled in the top cell, and every transient starts from an operating point with ``.ic`` on them set to the first code.
+     - In part now by the ``cells_step`` testbench, which starts every transient from ``.ic`` on each retimer's hold nodes hp and hn, labelled hp1 to hn3 in the top cell of ``dac_retiming``. The DAC top's testbenches at ss_cold come with the issues "The DAC top through sign-off, with its bias block redrawn and its step bench" and "The DAC's levels, rout and toggle benches", and have not been run yet.
+   * - 51
+     - A 2 um gap cut across the P+ ring of ``dac_core``, and one across an N+ ring of a retimer, each passed drc and lvs, because the rest of the ring keeps it one net.
+     - a fault that no check sees
+     - A ring check reads each built layout with ``klayout.db`` and fails unless every ring is closed and contacted all the way round.
+     - The ring check and its gap cases, with the issue "The DAC's three remaining faults and the ring check". They have not been run yet, and the open item ``review:library:guard_ring_gaps`` in ``signoff/pending`` stands for them.
 
 Open questions
 --------------
 
 The settling time at the slow corners depends on device sizes and the retimers' delay, and is judged only when the DAC top is built. The switching spread over mismatch is now measured on the extracted latch row: at most 2.83 ps over 30 samples at tt, against 10 ps.
+   * - 52
+     - A retimer whose hold stage drives the switch gates directly (set by a 6 um pfet on the PMOS-precharged latch, reset by a 1.5 um nfet on the NMOS-precharged latch, with 0.42 um cross-coupled keepers) met every row of the latch row on its extracted netlist, but the gates, held by the keepers alone while both latches precharge, moved by tens of mV at the falling clock edge and at the edge of t. On the joined cells the output current moved by up to about 12 uA, 2 % of the 600 uA step, after the current had settled, so no settling time could be read at four corners.
+     - blocks acceptance of the settling rows and of ``nrz_hold``
+     - None kept. Keepers of 1 um lowered the crossing level to 1.15 V at ss_cold, and clocked holders (attempt 3 of ``doc/retiming.rst``) failed at ss_cold. The committed retimer keeps its inverting drivers, whose gates hold within 3 to 5 mV.
+     - ``cells_step``, whose ``settle.inc`` ends the run when the current lies outside the band at the end of the search. The attempts were run in the work tree and not committed (``doc/retiming.rst``).
+   * - 53
+     - With the master's pfet side clocked by the pin's clk, so that the delayed clock could be left out, t reached m too late at ss_cold with the master's 4 um pfet stack and 1 um output inverter. The latches took the previous code at the edge, and the retiming testbench found no crossing.
+     - blocks acceptance at ss_cold
+     - None kept (attempt 3 of ``doc/retiming.rst``).
+     - Row ``retiming_delay`` at ss_cold, whose ``crossing.inc`` ends the run when a gate pair does not switch.
+   * - 54
+     - Under the trapezoidal rule the pin currents of the joined cells ring by 5 to 12 uA, alternating in sign from one time point to the next, and the 1 % band of 6 uA read that ringing as a settling time of 612 ps where Gear's method gave 339 ps at tt.
+     - the testbench measures the wrong thing
+     - ``cells_step`` integrates with Gear's method, which moved the gate crossings by under 0.1 ps.
+     - ``cells_step``, and ``doc/benches.rst``.
+   * - 55
+     - The final value of the settling measurement is the mean over 1.6 to 1.95 ns after the edge, and t turns to the next code 1.8 ns after the edge. Any coupling of t into the output current falls inside the final value and at the end of the search.
+     - the figure may read long
+     - None. The window is the one that the DAC's locked settling rows define, so the joined cells are measured as the DAC top will be. With the committed latch row the current stays in its band through the t edge at every corner.
+     - ``cells_step`` at every corner.
+   * - 56
+     - The 5 ps maximum step of the retiming testbenches gave the crossing level of retimer 2 at tt 1.05 mV below the 1 ps step, against the 1 mV agreement asked of it. Every delay, insertion and spread figure agreed within 0.16 ps, and every other level within 0.93 mV.
+     - none, the level is 0.4 V above its 1.3 V bound
+     - None. The 5 ps step is kept, at about a third of the cost.
+     - ``make step-check`` at tt and ss_cold, which exits non-zero on this one figure, a listed miss (``doc/retiming.rst``).

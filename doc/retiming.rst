@@ -49,12 +49,12 @@ The clk pin lies over the middle retimer. The outer branches run one retimer pit
 Layout
 ------
 
-The retimer is drawn by ``javor.primitives.rows`` from its schematic's devices in eight rows, each in a guard ring of its own, P+ around the nfets and N+ in an nwell around the pfets (``RETIMER_ROWS`` in ``blocks/dac/layout.py``). Every nfet row faces the pfet row above it across their sources and drains, so the drains of an inverter meet in one channel. From the bottom up the rows hold the drivers and the hold keepers, the hold stage's pulls with the NMOS-precharged latch, the PMOS-precharged latch with the local inverter, and the master. swp and swn leave at the bottom edge, ckb and t at the top edge. The three retimers lie side by side with their outlines touching, 39.5 um in all against the core's 40.4 um, and the leaf inverters, drawn the same way, lie over them.
+The retimer is drawn by ``javor.primitives.rows`` from its schematic's devices in eight rows, each in a guard ring of its own, P+ around the nfets and N+ in an nwell around the pfets (``RETIMER_ROWS`` in ``blocks/dac/layout.py``). Every nfet row faces the pfet row above it across their sources and drains, so the drains of an inverter meet in one channel. From the bottom up the rows hold the drivers and the hold keepers, the hold stage's pulls with the NMOS-precharged latch, the PMOS-precharged latch with the local inverter, and the master. swp and swn leave at the bottom edge, ckb and t at the top edge. The three retimers lie side by side with their outlines touching, 39.5 um in all against the core's 40.4 um, and the leaf inverters, drawn the same way, lie over them. The latch row labels each retimer's hold nodes on their trunks in its top cell (hp1 to hp3 and hn1 to hn3), so that a testbench on the joined cells can set them with ``.ic``.
 
 Figures after extraction
 ------------------------
 
-The figures come from ``signoff run signoff/dac.toml`` in the work tree at commit 69677bf, read from ``build/signoff/dac/spec/values.csv``. The three retimers agree within 0.3 ps and 2 mV at every corner, so each cell of the table gives the largest of the three (the lowest for the crossing level). The testbench is described in ``doc/benches.rst``.
+The figures come from ``signoff run signoff/dac.toml`` in the work tree at commit ca6a9a8, with the 5 ps maximum step, read from ``build/signoff/dac/spec/values.csv``. The three retimers agree within 0.3 ps and 2 mV at every corner, so each cell of the table gives the largest of the three (the lowest for the crossing level). The testbench is described in ``doc/benches.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -68,44 +68,131 @@ The figures come from ``signoff run signoff/dac.toml`` in the work tree at commi
      - spread_ps (10 or less)
      - supply_ma (0.55 or less)
    * - tt
-     - 19.2
+     - 19.1
      - **212.5**
      - 1.696
-     - 3.4
-     - 0.21
+     - 3.5
+     - 0.22
      - **0.687**
    * - ss_cold
-     - 20.7
-     - **273.6**
-     - 1.604
+     - 20.6
+     - **273.5**
+     - 1.603
      - 2.9
-     - 0.18
+     - 0.17
      - **0.630**
    * - ss_hot
-     - 24.0
-     - **267.6**
-     - 1.630
+     - 23.9
+     - **267.5**
+     - 1.629
      - 3.5
-     - 0.29
-     - **0.667**
+     - 0.31
+     - **0.668**
    * - ff_cold
-     - 14.9
+     - 14.8
      - 160.1
-     - 1.724
+     - 1.720
      - 4.4
      - 0.13
-     - **0.709**
+     - **0.710**
    * - ff_hot
      - 18.0
-     - 176.0
-     - 1.765
+     - 175.9
+     - 1.763
      - 4.8
-     - 0.17
-     - **0.768**
+     - 0.18
+     - **0.769**
 
-Over 30 mismatch samples at tt the spread of the three switching instants (``retiming_spread_mc``) ranged from 0.70 to 2.83 ps against 10 ps.
+Over 30 mismatch samples at tt the spread of the three switching instants (``retiming_spread_mc``) ranged from 0.69 to 2.83 ps against 10 ps. The latch row measures 39.5 by 83.3 um, 3,291 um2, against the 2,000 um2 of the stretch row ``retiming_area``.
 
-The delay misses its 200 ps row at tt and at both slow corners, and the supply current misses the 0.55 mA of the latches' budget line at every corner (both stretch rows, printed as missed). At schematic level the same circuit gave 118 to 150 ps and 0.32 to 0.42 mA. The wiring of the rows adds 5 to 14 fF to each inner net (``signoff extract``), as much as the gates on it, and the late path runs through five stages. The gates cross far higher than the bound asks (1.6 to 1.77 V), because the falling edge comes well after the rising one, so the delay is set by the falling edge alone. The locked rows that these figures feed belong to the DAC top: its supply row (1.2 mA) keeps room for 0.77 mA here with 0.33 mA of units and bias, and its settling rows (400 ps from the pin) keep about 130 ps after a 270 ps retimer for the switch edge and the settling of com, against 110 ps of core settling at ss_hot.
+The delay misses its 200 ps row at tt and at both slow corners, the supply current misses the 0.55 mA of the latches' budget line at every corner, and the area misses its 2,000 um2 line (all three stretch rows, printed as missed). At schematic level the same circuit gave 118 to 150 ps and 0.32 to 0.42 mA. The wiring of the rows adds 5 to 14 fF to each inner net (``signoff extract``), as much as the gates on it, and the schematic gives its devices no drain and source area, so the junctions of the extracted devices come on top. The late path runs through five stages. The gates cross far higher than the bound asks (1.6 to 1.76 V), because the falling edge comes well after the rising one, so the delay is set by the falling edge alone.
+
+Step size
+~~~~~~~~~
+
+Both retiming testbenches run at a 5 ps maximum step. ``make step-check`` runs the retiming testbench at tt and ss_cold with the committed step and with a 1 ps step and compares every figure. At commit ca6a9a8 every insertion, delay and spread figure agreed within 0.16 ps and every hold figure within 0.007 mV, and the crossing levels within 0.93 mV except that of retimer 2 at tt, which lay 1.05 mV under the 1 ps figure. The check therefore exits non-zero, a listed miss against the 1 mV asked of it, on a level 0.4 V above its bound. One run at the 5 ps step took 12.7 to 14.1 s of CPU against 41.4 to 46.7 s at 1 ps, extraction included.
+
+On the joined cells
+~~~~~~~~~~~~~~~~~~~
+
+The ``cells_step`` testbench runs the extracted latch row with ``dac_core`` and ``dac_bias`` wired as the DAC (``doc/benches.rst``). The figures come from the same run as the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - settle_rise_ps (350 or less)
+     - settle_fall_ps (350 or less)
+     - crossing_rise_ps (150 or less)
+     - crossing_fall_ps (150 or less)
+     - vb_departure_mv (0.5 or less)
+     - vcas_departure_mv (0.5 or less)
+   * - tt
+     - 338.6
+     - 332.1
+     - 126.2
+     - 127.3
+     - 0.0011
+     - 0.0099
+   * - ss_cold
+     - **396.1**
+     - **386.1**
+     - 122.7
+     - 123.2
+     - 0.0044
+     - 0.049
+   * - ss_hot
+     - **420.5**
+     - **410.0**
+     - **153.1**
+     - **153.8**
+     - 0.0024
+     - 0.022
+   * - ff_cold
+     - 256.1
+     - 254.3
+     - 96.1
+     - 99.1
+     - 0.0008
+     - 0.0062
+   * - ff_hot
+     - 294.7
+     - 289.1
+     - 118.8
+     - 119.0
+     - 0.0019
+     - 0.011
+
+The spread of the three gate crossings was 0.12 to 0.30 ps. At ss_hot the settling (420 ps) is over the locked 400 ps of the DAC's settling rows before the top's own wiring, so the latch row must still take back about 70 ps there.
+
+Redesign attempts
+-----------------
+
+Three retimers were drawn and measured on their extracted netlists to bring the row within its lines. None is committed, because each broke the NRZ hold or the setup time of the joined cells. Each was run in the work tree from commit c8babd8 with the 5 ps step, by ``signoff sim signoff/dac.toml retiming`` and ``signoff sim signoff/dac.toml cells_step``, and the runs were not repeated. Sizes in um at l = 0.15 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Attempt
+     - Latch row (worst corner)
+     - Joined cells
+     - Why not kept
+   * - 1. The hold stage drives the gates directly: a 6 um pfet on the PMOS-precharged latch sets a gate and a 1.5 um nfet on the NMOS-precharged latch resets it, with 0.42 um cross-coupled keepers. The PMOS-precharged latch (2 um inputs, 3 um tail, no cross-coupled nfets) evaluates on the pin's clk, the NMOS-precharged latch (4 um) on the leaf's ckb, and the master on a delayed clock. The leaf inverter (5 um n, 2 um p) sits in the retimer's own rows.
+     - delay 152.2 ps (ss_cold), crossing 1.364 V, hold 78.7 mV, insertion 25.8 ps, supply 0.435 to 0.519 mA, area 2,165 um2. Every row met but the area.
+     - Settling unreadable at four corners: the gates, held by the keepers alone while both latches precharge, moved by tens of mV at the falling clock edge and at the t edge, and the output current by up to about 12 uA, outside the 6 uA band at the end of the search.
+     - NRZ hold (review row 52)
+   * - 2. Attempt 1 with 1 um keepers and 0.6 um precharge.
+     - crossing 1.149 V (ss_cold), delay 169.6 ps, supply 0.551 mA (ff_hot)
+     - Settling still unreadable at four corners.
+     - crossing level, NRZ hold
+   * - 3. Attempt 1 with holders that conduct only while both latches precharge (a 2 um pfet on clk and a 2 um nfet on ckb, shared by the two gates, over 1 um data devices), the master on the pin's clk with no delayed clock, and a 1 um and 2 um master inverter. Then with 6 um master pfets and 1 um precharge.
+     - No crossing at ss_cold: t reached m too late and the latches took the old code. With 6 um master pfets every corner switched, but a gate departed by up to 1,150 mV (ss_hot), area 2,320 um2.
+     - Settling of 1.24 to 1.90 ns where it could be read.
+     - setup at ss_cold, NRZ hold (review row 53)
+
+The attempts show where the time and current go. Clocking the PMOS-precharged latch from the pin and setting the gate straight from it takes the leaf inverter, the local inverter and the driver out of the late path, and the extracted delay fell from 274 to 152 ps at ss_cold with 0.52 mA. The switch gate of a 16 um switch then needs a low-impedance hold through both half periods, which the inverting drivers of the committed retimer give (3 to 5 mV of departure) and which weak keepers or clocked holders did not. A next design keeps a driver on each gate and moves only the latches to the pin's clk.
 
 Hand estimate of the delay
 --------------------------
