@@ -192,7 +192,7 @@ Three retimers were drawn and measured on their extracted netlists to bring the 
      - Settling of 1.24 to 1.90 ns where it could be read.
      - setup at ss_cold, NRZ hold (review row 53)
 
-The attempts show where the time and current go. Clocking the PMOS-precharged latch from the pin and setting the gate straight from it takes the leaf inverter, the local inverter and the driver out of the late path, and the extracted delay fell from 274 to 152 ps at ss_cold with 0.52 mA. The switch gate of a 16 um switch then needs a low-impedance hold through both half periods, which the inverting drivers of the committed retimer give (3 to 5 mV of departure) and which weak keepers or clocked holders did not. A next design keeps a driver on each gate and moves only the latches to the pin's clk.
+The attempts show where the time and current go. Clocking the PMOS-precharged latch from the pin and setting the gate straight from it takes the leaf inverter, the local inverter and the driver out of the late path, and the extracted delay fell from 274 to 152 ps at ss_cold with 0.52 mA. The switch gate of a 16 um switch then needs a low-impedance hold through both half periods, which the inverting drivers of the committed retimer give (3 to 5 mV of departure) and which weak keepers or clocked holders did not. A driver on each gate does not combine with the faster latch on its own. Through an inverting driver the rising gate edge comes from the NMOS-precharged latch, whose clock is at best one inverter after the pin, so a PMOS-precharged latch on the pin's clk would make the falling edge first and the gates would cross low. A non-inverting buffer of two inverters between attempt 1's hold nodes and the gates held the gates within 3 mV but crossed 300 ps after the pin at tt in a schematic run with estimated wiring (2 um set devices against 0.42 um keepers, 1 and 2 um then 4 and 8 um inverters), not drawn. The remaining way is the committed topology with its five stages each made faster, within the supply line.
 
 Hand estimate of the delay
 --------------------------
