@@ -9,7 +9,7 @@ from javor import netlist
 ROOT = Path(__file__).resolve().parents[1]
 BLOCK = ROOT / "blocks" / "dac"
 NFET = "sky130_fd_pr__nfet_01v8"
-PFET = "sky130_fd_pr__pfet_01v8"
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
 
 
@@ -92,8 +92,8 @@ def test_dac_bias_ports_and_kit_devices(sizes):
         if model == resistor:
             assert nodes[2] == "vss" and float(values["l"]) <= 20, name
             continue
-        assert model in (NFET, PFET), name
-        assert nodes[3] == ("vss" if model == NFET else "vdd"), name
+        assert model in (NFET, NFET_LVT, PFET), name
+        assert nodes[3] == ("vdd" if model == PFET else "vss"), name
         w, l = float(values["w"]), float(values["l"])
         assert w <= 16 and l <= 2, name
         assert round(w * 100) == pytest.approx(w * 100) and round(l * 100) == pytest.approx(l * 100), name
@@ -166,7 +166,7 @@ def test_fingers_follow_nf(sizes):
 
 
 @pytest.mark.parametrize("cell, ports, most", [
-    ("dac_retimer", ["ckb", "t", "swp", "swn", "vdd", "vss"], 42),
+    ("dac_retimer", ["clk", "ckb", "t", "swp", "swn", "vdd", "vss"], 42),
     ("dac_clock", ["clk", "ck1", "ck2", "ck3", "vdd", "vss"], 24),
 ])
 def test_retiming_devices_can_be_drawn(sizes, cell, ports, most):
@@ -176,22 +176,22 @@ def test_retiming_devices_can_be_drawn(sizes, cell, ports, most):
     assert len(devices) <= most
     assert len({name for name, _, _, _ in devices}) == len(devices)
     for name, nodes, model, values in devices:
-        assert model in (NFET, PFET), name
-        assert nodes[3] == ("vss" if model == NFET else "vdd"), name
+        assert model in (NFET, NFET_LVT, PFET), name
+        assert nodes[3] == ("vdd" if model == PFET else "vss"), name
         assert set(values) == {"w", "l"}, name
         w, l = float(values["w"]), float(values["l"])
         assert 0.42 <= w <= 4 and 0.15 <= l <= 0.5, name
         assert round(w * 100) == pytest.approx(w * 100) and round(l * 100) == pytest.approx(l * 100), name
 
 
-def test_retiming_feeds_each_retimer_from_its_own_leaf(sizes):
+def test_retiming_feeds_each_retimer_from_its_own_leaf_and_the_pin(sizes):
     ports, devices = parse(netlist.render(BLOCK, "dac_retiming", sizes))
     assert ports == ["clk", "t0", "t1", "t2", "swp1", "swn1", "swp2", "swn2", "swp3", "swn3", "vdd", "vss"]
     assert devices == [
         ("xclock", ("clk", "ck1", "ck2", "ck3", "vdd", "vss"), "dac_clock", {}),
-        ("xretimer1", ("ck1", "t0", "swp1", "swn1", "vdd", "vss"), "dac_retimer", {}),
-        ("xretimer2", ("ck2", "t1", "swp2", "swn2", "vdd", "vss"), "dac_retimer", {}),
-        ("xretimer3", ("ck3", "t2", "swp3", "swn3", "vdd", "vss"), "dac_retimer", {}),
+        ("xretimer1", ("clk", "ck1", "t0", "swp1", "swn1", "vdd", "vss"), "dac_retimer", {}),
+        ("xretimer2", ("clk", "ck2", "t1", "swp2", "swn2", "vdd", "vss"), "dac_retimer", {}),
+        ("xretimer3", ("clk", "ck3", "t2", "swp3", "swn3", "vdd", "vss"), "dac_retimer", {}),
     ]
 
 

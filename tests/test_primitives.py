@@ -186,17 +186,32 @@ def test_export_refuses_a_gds_whose_top_cell_is_misnamed(sizes, monkeypatch, tmp
 
 
 def test_retimer_rows_hold_every_device_of_its_schematic_once(sizes):
-    listed = [name for _, names in layout.RETIMER_ROWS for name in names if name]
+    listed = [name for group in layout.RETIMER_ROWS for _, names in group for name in names if name]
     assert len(listed) == len(set(listed))
+    retimer = [name for name in listed if name not in layout.LEAF]
     groups = layout.retimer_groups(sizes)
-    assert sum(1 for group in groups for row in group for device in row.devices if device) == len(listed)
+    assert sum(1 for group in groups for row in group for device in row.devices if device) == len(retimer)
+    groups = layout.retimer_groups(sizes, leaf=2)
+    placed = [device.name for group in groups for row in group for device in row.devices if device]
+    assert len(placed) == len(listed)
+    assert {"xleaf2_n0", "xleaf2_n1", "xleaf2_p"} <= set(placed)
 
 
 def test_retimer_rows_refuse_a_schematic_device_they_do_not_place(sizes, monkeypatch):
-    rows_without = [(gates, [name for name in names if name != "xclock_n"]) for gates, names in layout.RETIMER_ROWS]
+    rows_without = [[(gates, [name for name in names if name != "xmaster_n_clock"]) for gates, names in group]
+                    for group in layout.RETIMER_ROWS]
     monkeypatch.setattr(layout, "RETIMER_ROWS", rows_without)
-    with pytest.raises(ValueError, match="xclock_n"):
+    with pytest.raises(ValueError, match="xmaster_n_clock"):
         layout.retimer_groups(sizes)
+
+
+def test_retimer_rows_refuse_a_leaf_inverter_of_other_devices(sizes, monkeypatch):
+    monkeypatch.setattr(layout, "LEAF", ("leaf_n0", "leaf_p"))
+    rows_without = [[(gates, [None if name == "leaf_n1" else name for name in names]) for gates, names in group]
+                    for group in layout.RETIMER_ROWS]
+    monkeypatch.setattr(layout, "RETIMER_ROWS", rows_without)
+    with pytest.raises(ValueError, match="xleaf1_n1"):
+        layout.retimer_groups(sizes, leaf=1)
 
 
 def test_bias_rows_put_each_resistor_end_on_its_net(sizes):

@@ -30,9 +30,9 @@ OFF_GRID = {
                  "cascode straps, com straps and switch pair straps (current_cell.draw_cascode, "
                  "switch_pair.draw_pair)"],
     "dac_retimer": ["terminal columns, channel tracks, trunks and ring contacts (rows.draw_rows)"],
-    "dac_clock": ["clock branches on met2 and met3 (draw_clock)"],
+    "dac_clock": ["clock branches on met2 and met3 (draw_tree)"],
     "dac_retiming": ["terminal columns, channel tracks, trunks and ring contacts (rows.draw_rows)",
-                     "clock branches on met2 and met3 (draw_clock)", "supply buses and port extensions"],
+                     "clock branches on met2 and met3 (draw_tree)", "supply buses and port extensions"],
     "dac_bias": ["terminal columns, channel tracks, trunks and ring contacts (rows.draw_rows)"],
 }
 
@@ -148,22 +148,26 @@ def _line_box(line):
     return [[x - half, bottom], [x + half, top]]
 
 
-# The retimer's rows from the bottom up, each in a ring of its own: drivers
-# and keepers nearest the switches, then the hold stage's pulls with the
-# NMOS-precharged latch, the PMOS-precharged latch with the clock inverter,
-# and the master at the top. Every n row faces the p row above it across
-# their sources and drains.
+# The retimer's rows from the bottom up, each in a ring of its own: the
+# drivers and the hold keepers nearest the switches, the hold stage's pulls
+# with the NMOS-precharged latch, the PMOS-precharged latch with the leaf
+# inverter of the clock tree, and the master at the top, so that ckb runs
+# over the middle four rows only. Every n row faces the p row above it
+# across their sources and drains. The retimer drawn alone leaves the leaf
+# inverter's slots empty.
+LEAF = ("leaf_n0", "leaf_n1", "leaf_p")
 RETIMER_ROWS = [
-    ("down", ["xdriver_p_n", None, "xkeep_p_n", "xkeep_n_n", None, "xdriver_n_n"]),
-    ("up", ["xdriver_p_p0", "xdriver_p_p1", "xkeep_p_p", "xkeep_n_p", "xdriver_n_p0", "xdriver_n_p1"]),
-    ("down", ["xhold_p_down", "xnlatch_pre_a", "xnlatch_keep_a", "xnlatch_keep_b", "xnlatch_pre_b", "xhold_n_down"]),
-    ("up", ["xhold_p_up", "xnlatch_in_a", "xnlatch_tail", "xnlatch_in_b", None, "xhold_n_up"]),
-    ("down", ["xplatch_cross_a", "xplatch_in_b", "xplatch_tail", "xplatch_in_a", "xplatch_cross_b", "xclock_n"]),
-    ("up", ["xplatch_pre_a", "xplatch_keep_a", None, "xplatch_keep_b", "xplatch_pre_b", "xclock_p"]),
-    ("down", ["xmaster_inv_n", "xmaster_n_clock", "xfeedback_n_data", None, "xfeedback_n_clock", "xmaster_n_data"]),
-    ("up", ["xmaster_inv_p", "xmaster_p_clock", "xfeedback_p_data", None, "xfeedback_p_clock", "xmaster_p_data"]),
+    [("down", ["xdriver_p_n", "xkeep_p_n", None, None, "xkeep_n_n", "xdriver_n_n"])],
+    [("up", ["xdriver_p_p0", "xdriver_p_p1", "xkeep_p_p", "xkeep_n_p", "xdriver_n_p0", "xdriver_n_p1"])],
+    [("down", ["xhold_p_down", "xnlatch_pre_a", "xnlatch_keep_a", "xnlatch_keep_b", "xnlatch_pre_b", "xhold_n_down"])],
+    [("up", ["xhold_p_up", "xnlatch_in_a", "xnlatch_tail0", "xnlatch_tail1", "xnlatch_in_b", "xhold_n_up"])],
+    [("down", ["xplatch_in_a", "xplatch_tail", "xplatch_in_b", "leaf_n0", "leaf_n1", "xmaster_n_clock"])],
+    [("up", ["xplatch_pre_a", "xplatch_keep_a", "xplatch_keep_b", "xplatch_pre_b", "leaf_p", "xfeedback_p_clock"])],
+    [("down", ["xmaster_inv_n", "xfeedback_n_data", "xfeedback_n_clock", None, None, "xmaster_n_data"])],
+    [("up", ["xmaster_inv_p", "xfeedback_p_data", "xmaster_p_clock0", "xmaster_p_clock1", "xmaster_p_data0",
+             "xmaster_p_data1"])],
 ]
-RETIMER_PORTS = {"swp": "bottom", "swn": "bottom", "ckb": "top", "t": "top"}
+RETIMER_PORTS = {"swp": "bottom", "swn": "bottom", "clk": "top", "ckb": "top", "t": "top"}
 
 
 def _devices(cell, sizes):
@@ -171,33 +175,75 @@ def _devices(cell, sizes):
     return {element.name: element for element in elements}
 
 
-def _mos(element, gates, fingers=1):
+def _mos(element, gates):
     drain, gate, source, _ = element.nodes
     device = element.model.removeprefix("sky130_fd_pr__")
-    return rows.mos(element.name, device, drain, gate, source, element.values["w"], element.values["l"], gates=gates,
-                    fingers=fingers)
+    return rows.mos(element.name, device, drain, gate, source, element.values["w"], element.values["l"], gates=gates)
 
 
-def retimer_groups(sizes):
-    """The retimer's devices, read from its schematic, in the rows of RETIMER_ROWS."""
-    found = _devices("dac_retimer", sizes)
-    listed = [name for _, names in RETIMER_ROWS for name in names if name]
+def _groups(cell, found, arrangement):
+    """A cell's devices in the rings of an arrangement; a resistor is given with the net of its bottom contact."""
+    listed = [item if isinstance(item, str) else item[0] for group in arrangement for _, names in group
+              for item in names if item]
     missing = sorted(set(found) - set(listed)) + sorted(set(listed) - set(found))
     if missing:
-        raise ValueError(f"the retimer's rows and its schematic differ in {missing}")
-    return [[rows.Row([_mos(found[name], gates) if name else None for name in names], gates)]
-            for gates, names in RETIMER_ROWS]
+        raise ValueError(f"the rows of {cell} and its schematic differ in {missing}")
+    groups = []
+    for group in arrangement:
+        group_rows = []
+        for gates, items in group:
+            parts = []
+            for item in items:
+                if item is None:
+                    parts.append(None)
+                elif isinstance(item, str):
+                    parts.append(_mos(found[item], gates))
+                else:
+                    parts.append(_resistor(found[item[0]], item[1]))
+            group_rows.append(rows.Row(parts, gates))
+        groups.append(group_rows)
+    return groups
+
+
+def retimer_groups(sizes, leaf=None):
+    """The retimer's devices, read from its schematic, in the rings of RETIMER_ROWS.
+
+    With leaf (1 to 3), that leaf inverter of dac_clock takes its slots, with its output as ckb.
+    """
+    found = _devices("dac_retimer", sizes)
+    slots = dict.fromkeys(LEAF)
+    if leaf is not None:
+        inverter = leaf_inverter(sizes, leaf)
+        found.update(inverter)
+        slots = {slot: f"xleaf{leaf}_{slot.removeprefix('leaf_')}" for slot in LEAF}
+        missing = sorted(set(slots.values()) - set(inverter)) + sorted(set(inverter) - set(slots.values()))
+        if missing:
+            raise ValueError(f"the leaf slots of the retimer's rows and leaf inverter {leaf} differ in {missing}")
+    arrangement = [[(gates, [slots[name] if name in slots else name for name in names]) for gates, names in group]
+                   for group in RETIMER_ROWS]
+    return _groups("dac_retimer", found, arrangement)
+
+
+def leaf_inverter(sizes, leaf):
+    """The devices of one leaf inverter of dac_clock, with its output renamed ckb."""
+    found = _devices("dac_clock", sizes)
+    inverter = {name: element for name, element in found.items() if name.startswith(f"xleaf{leaf}_")}
+    renamed = {}
+    for name, element in inverter.items():
+        nodes = tuple("ckb" if node == f"ck{leaf}" else node for node in element.nodes)
+        renamed[name] = netlist.Element(element.name, nodes, element.model, element.values)
+    return renamed
 
 
 def leaf_groups(sizes, leaf):
-    """One leaf inverter of the clock tree: its nfets in a row under its pfets, gates facing."""
-    found = _devices("dac_clock", sizes)
+    """One leaf inverter of dac_clock: its nfets in a ring under its pfets, gates facing, in columns of their own so
+    that its nets have lanes between them."""
+    found = {name: element for name, element in _devices("dac_clock", sizes).items()
+             if name.startswith(f"xleaf{leaf}_")}
     nfets = sorted(name for name in found if name.startswith(f"xleaf{leaf}_n"))
     pfets = sorted(name for name in found if name.startswith(f"xleaf{leaf}_p"))
-    if not nfets or len(nfets) != len(pfets):
-        raise ValueError(f"leaf inverter {leaf} of dac_clock has {len(nfets)} nfets and {len(pfets)} pfets")
-    return [[rows.Row([_mos(found[name], "up") for name in nfets], "up")],
-            [rows.Row([_mos(found[name], "down") for name in pfets], "down")]]
+    return _groups("dac_clock", found, [[("up", nfets + [None] * len(pfets))],
+                                        [("down", [None] * len(nfets) + pfets)]])
 
 
 # The bias block's rows: its nfets and resistors in two rows of one P+ ring,
@@ -227,30 +273,8 @@ def _resistor(element, bottom):
 
 
 def bias_groups(sizes):
-    """The bias block's devices, read from its schematic, in the rows of BIAS_ROWS."""
-    found = _devices("dac_bias", sizes)
-    listed = [item if isinstance(item, str) else item[0] for group in BIAS_ROWS for _, names in group
-              for item in names if item]
-    missing = sorted(set(found) - set(listed)) + sorted(set(listed) - set(found))
-    if missing:
-        raise ValueError(f"the bias block's rows and its schematic differ in {missing}")
-    groups = []
-    for group in BIAS_ROWS:
-        group_rows = []
-        for gates, items in group:
-            parts = []
-            for item in items:
-                if item is None:
-                    parts.append(None)
-                elif isinstance(item, str):
-                    parts.append(_mos(found[item], gates))
-                elif isinstance(item[1], int):
-                    parts.append(_mos(found[item[0]], gates, fingers=item[1]))
-                else:
-                    parts.append(_resistor(found[item[0]], item[1]))
-            group_rows.append(rows.Row(parts, gates))
-        groups.append(group_rows)
-    return groups
+    """The bias block's devices, read from its schematic, in the rings of BIAS_ROWS."""
+    return _groups("dac_bias", _devices("dac_bias", sizes), BIAS_ROWS)
 
 
 def rows_cell(name, groups, ports):
@@ -270,20 +294,21 @@ def dac_retimer(sizes, name="dac_retimer"):
     return rows_cell(name, retimer_groups(sizes), RETIMER_PORTS)[0]
 
 
-def retimer_frame(sizes):
-    """Width of one retimer, the x of its ckb and t trunks and the y of its edges, from its origin."""
-    design, anchors = rows_cell("frame", retimer_groups(sizes), RETIMER_PORTS)
+def retimer_frame(sizes, leaf=None, ports=RETIMER_PORTS):
+    """Width of one retimer, the x of its port trunks and the y of its edges, from its origin."""
+    design, anchors = rows_cell("frame", retimer_groups(sizes, leaf), ports)
     (left, _), (right, _) = draw.extent(design)
     return {"width": right - left, "bottom": anchors["bottom"], "top": anchors["top"],
             "ports": {net: int(draw.centre(box)[0]) for net, box in anchors["ports"].items()}}
 
 
-# Above the retimers, from their top edge: the vss and vdd buses, the leaf
-# inverters (their lowest track), then the tree's levels over the inverters'
-# top edge: the end of the middle branch, the bottom of its U, the branches to
-# the outer inverters, and the top of the pin.
+# Over the retimers, from their top edge: the vss and vdd buses, the base of
+# the tree, then the tree's levels over its base: the end of the middle
+# branch, the bottom of its U, the branches to the outer ends, and the top of
+# the pin. dac_clock draws its leaf inverters between the buses and the base.
 SUPPLY_BUSES = {"vss": 600, "vdd": 1060}
 LEAF_ORIGIN = 1760
+TREE_BASE = 1500
 CLOCK_LEVELS = (400, 1300, 1760)
 CLOCK_PIN = 2700
 TREE_WIDTH = 330       # met3 as wide as a via2 pad, so that no notch opens between two pads
@@ -294,44 +319,16 @@ def retiming_places(frame):
     return [index * frame["width"] for index in range(3)]
 
 
-def draw_clock(design, sizes, frame):
-    """The leaf inverters over the retimers, and three branches of one length from the pin to them.
+def draw_tree(design, inputs, top):
+    """Three branches of one length from the pin to met3 stubs that end at top, at inputs.
 
     The outer branches run a whole retimer pitch sideways; the middle one runs
     half a pitch out and back, in a U, so that all three cover the same length.
     """
-    grid = sky130a.placement_grid()
-    places = retiming_places(frame)
-    base = frame["top"] + LEAF_ORIGIN
     half = sky130a.WIRE["met3"]["width"] // 2
-
-    # leaf inverters, each output over its retimer's ckb trunk
-    inputs, outputs, supplies, tops = [], [], {net: [] for net in SUPPLY_BUSES}, []
-    for leaf, place in enumerate(places, 1):
-        groups = leaf_groups(sizes, leaf)
-        ports = {f"ck{leaf}": "bottom", "clk": "top"}
-        probe = rows.draw_rows(Design(name="probe", libname="javor"), grid, groups, ports=ports)
-        shift = place + frame["ports"]["ckb"] - int(draw.centre(probe["ports"][f"ck{leaf}"])[0])
-        anchors = rows.draw_rows(design, grid, groups, ports=ports, origin=(shift, base), prefix=f"leaf{leaf}")
-        inputs.append(int(draw.centre(anchors["ports"]["clk"])[0]))
-        (x0, y0), (x1, _) = anchors["ports"][f"ck{leaf}"]
-        outputs.append([[x0, y0], [x1, y0 + 600]])
-        tops.append(anchors["top"])
-        for net, depth in SUPPLY_BUSES.items():
-            x = int(draw.centre(anchors["ports"][net])[0])
-            y = frame["top"] + depth
-            draw.vwire(design, "met3", x, y, anchors["bottom"])
-            draw.via(design, "via2", x, y, "x", "y")
-            supplies[net].append(x)
-
-    # tree
-    top = max(tops)
     end, bottom, branch = (top + level for level in CLOCK_LEVELS)
     middle = inputs[1]
     turn = sky130a.snap((inputs[0] + inputs[1]) / 2)
-    for x, stub in zip(inputs, tops):
-        if stub < top:
-            draw.vwire(design, "met3", x, stub, top)
     draw.hwire(design, "met2", inputs[0], inputs[2], branch, width=rows.TRACK_WIDTH)
     for x in (inputs[0], inputs[2]):
         draw.via(design, "via2", x, branch, "x", "y")
@@ -347,9 +344,35 @@ def draw_clock(design, sizes, frame):
     pin_top = top + CLOCK_PIN
     draw.vwire(design, "met3", middle, branch, pin_top, width=TREE_WIDTH)
     return {"clk": [[middle - half, pin_top - 600], [middle + half, pin_top]], "top": pin_top,
-            "outputs": outputs, "supplies": supplies,
             "lengths": [inputs[1] - inputs[0] + branch - top, inputs[2] - inputs[1] + branch - top,
                         2 * (middle - turn) + branch - top]}
+
+
+def draw_clock(design, sizes, frame):
+    """The leaf inverters over the retimers' places, and the tree from the pin to their inputs."""
+    grid = sky130a.placement_grid()
+    base = frame["top"] + LEAF_ORIGIN
+    inputs, outputs, supplies, tops = [], [], {net: [] for net in SUPPLY_BUSES}, []
+    for leaf, place in enumerate(retiming_places(frame), 1):
+        groups = leaf_groups(sizes, leaf)
+        ports = {f"ck{leaf}": "bottom", "clk": "top"}
+        anchors = rows.draw_rows(design, grid, groups, ports=ports, origin=(place, base), prefix=f"leaf{leaf}")
+        inputs.append(int(draw.centre(anchors["ports"]["clk"])[0]))
+        (x0, y0), (x1, _) = anchors["ports"][f"ck{leaf}"]
+        outputs.append([[x0, y0], [x1, y0 + 600]])
+        tops.append(anchors["top"])
+        for net, depth in SUPPLY_BUSES.items():
+            x = int(draw.centre(anchors["ports"][net])[0])
+            y = frame["top"] + depth
+            draw.vwire(design, "met3", x, y, anchors["bottom"])
+            draw.via(design, "via2", x, y, "x", "y")
+            supplies[net].append(x)
+    top = max(tops)
+    for x, stub in zip(inputs, tops):
+        if stub < top:
+            draw.vwire(design, "met3", x, stub, top)
+    tree = draw_tree(design, inputs, top)
+    return {**tree, "outputs": outputs, "supplies": supplies}
 
 
 def _buses(design, frame, supplies):
@@ -370,28 +393,30 @@ def dac_clock(sizes, name="dac_clock"):
 
 
 def dac_retiming(sizes, name="dac_retiming"):
-    """The clock tree and three retimers side by side, as the latch row over dac_core."""
+    """Three retimers side by side, each with its leaf inverter, and the clock tree over them."""
     design = Design(name=name, libname="javor")
     grid = sky130a.placement_grid()
-    frame = retimer_frame(sizes)
-    clock = draw_clock(design, sizes, frame)
-    draw.label(design, "clk", "met3", clock["clk"])
+    # ckb is inner to the latch row, and is labelled on its trunk
+    ports = {net: side for net, side in RETIMER_PORTS.items() if net != "ckb"}
+    frame = retimer_frame(sizes, leaf=1, ports=ports)
     half = sky130a.WIRE["met3"]["width"] // 2
-    supplies = clock["supplies"]
+    tree_top = frame["top"] + TREE_BASE
+    inputs = [place + frame["ports"]["clk"] for place in retiming_places(frame)]
+    clock = draw_tree(design, inputs, tree_top)
+    draw.label(design, "clk", "met3", clock["clk"])
+    supplies = {net: [] for net in SUPPLY_BUSES}
     for index, place in enumerate(retiming_places(frame), 1):
-        anchors = rows.draw_rows(design, grid, retimer_groups(sizes), ports=RETIMER_PORTS, origin=(place, 0),
-                                 prefix=f"rt{index}")
+        anchors = rows.draw_rows(design, grid, retimer_groups(sizes, leaf=index), ports=ports,
+                                 origin=(place, 0), prefix=f"rt{index}")
 
-        # leaf output down to ckb, t up to the row's top edge, the gates out at the bottom
-        (_, leaf_bottom), _ = clock["outputs"][index - 1]
-        x = place + frame["ports"]["ckb"]
-        draw.vwire(design, "met3", x, frame["top"] - 300, leaf_bottom + 300)
+        # clk up to the tree, t up to the cell's top edge, the gates out at the bottom
+        draw.vwire(design, "met3", place + frame["ports"]["clk"], frame["top"] - 300, tree_top)
         x = place + frame["ports"]["t"]
         draw.vwire(design, "met3", x, frame["top"] - 300, clock["top"])
         draw.label(design, f"t{index - 1}", "met3", [[x - half, clock["top"] - 600], [x + half, clock["top"]]])
+        draw.label(design, f"ck{index}", "met3", anchors["trunks"]["ckb"])
         for net in ("swp", "swn"):
-            (x0, y0), (x1, y1) = anchors["ports"][net]
-            draw.label(design, f"{net}{index}", "met3", [[x0, y0], [x1, y1]])
+            draw.label(design, f"{net}{index}", "met3", anchors["ports"][net])
 
         # hold nodes, for the .ic of a testbench on the joined cells
         for net in ("hp", "hn"):
@@ -422,7 +447,7 @@ CELLS = {
 def _leaves(sizes):
     """Every leaf of the block, built once here so that the cells' workers find them made."""
     parts = switch_pair.leaves(sizes["switch"]) + current_cell.leaves(sizes) + list(core_parts(sizes).values())
-    groups = retimer_groups(sizes) + bias_groups(sizes)
+    groups = retimer_groups(sizes, leaf=1) + bias_groups(sizes)
     groups += [group for leaf in (1, 2, 3) for group in leaf_groups(sizes, leaf)]
     return parts + [device.part for group in groups for row in group for device in row.devices if device]
 

@@ -53,39 +53,52 @@ BIAS_BRANCH = {"mirror_w": 16.0, "mirror_l": 2.0, "shift_l": 18.78, "shift_segme
 # retimer and clock leaves, um
 RETIMER = {
     "l": 0.15,
-    "leaf_n_w": 4.0,
-    "leaf_p_w": 3.0,
-    "leaf_count": 2,
-    "clock_n_w": 1.0,
-    "clock_p_w": 4.0,
-    "master_n_w": 1.5,
-    # the pfet stack of the master sets the setup time, which is least at ss_cold
-    "master_p_w": 4.0,
+    # one leaf inverter a retimer, drawn in the retimer's own rows; its nfet makes the edge
+    # that starts the NMOS-precharged latch
+    "leaf_n_w": 3.0,
+    "leaf_n_count": 2,
+    # The nfets on the path from the pin to the gate crossing are low-Vt: the leaf's, which
+    # starts the NMOS-precharged latch, the hold stage's pull-downs, which make the rising gate
+    # edge, and the PMOS-precharged latch's, which makes the falling one. The kit's low-Vt pfet
+    # has no model under l = 0.35 um, so the pfets stay regular.
+    "leaf_n_model": "nfet_01v8_lvt",
+    "leaf_p_w": 2.0,
+    "leaf_p_count": 1,
+    "master_n_w": 3.0,
+    # The pfet stack of the master sets the setup time, which is least at ss_cold: the master
+    # closes at the pin's rising edge, when the PMOS-precharged latch evaluates.
+    "master_p_w": 3.5,
+    "master_p_count": 2,
     "inverter_n_w": 1.5,
-    "inverter_p_w": 3.0,
+    "inverter_p_w": 2.0,
     "feedback_n_w": 0.5,
     "feedback_p_w": 0.5,
-    # The platch outputs share charge with the latch's inner nodes as they precharge, so the
+    # The platch outputs share charge with the latch's tail as they precharge, so the
     # precharge is wider than its keepers to settle them within the low half period.
     "platch_pre_w": 1.0,
     "platch_keep_w": 0.6,
-    "platch_cross_w": 4.0,
-    "platch_in_w": 4.0,
-    "platch_tail_w": 4.0,
-    "nlatch_pre_w": 0.5,
-    "nlatch_keep_w": 0.5,
+    "platch_model": "nfet_01v8_lvt",
+    "platch_in_w": 1.5,
+    "platch_tail_w": 1.5,
+    "nlatch_pre_w": 0.42,
+    "nlatch_keep_w": 0.42,
+    # the NMOS-precharged latch makes the rising gate edge, which sets the delay
     "nlatch_in_w": 4.0,
     "nlatch_tail_w": 4.0,
+    "nlatch_tail_count": 2,
+    "hold_down_model": "nfet_01v8_lvt",
     "hold_down_w": 4.0,
     "hold_down_count": 1,
-    "hold_up_w": 4.0,
+    # The pull-ups, on the faster PMOS-precharged latch, make the falling gate edge; they are
+    # narrower than the pull-downs so that the gates cross high.
+    "hold_up_w": 3.15,
     "hold_up_count": 1,
     # hold keepers at the least width, about a tenth of the set and reset devices
     "keep_n_w": 0.42,
     "keep_p_w": 0.42,
-    "driver_n_w": 4.0,
+    "driver_n_w": 2.3,
     "driver_n_count": 1,
-    "driver_p_w": 4.0,
+    "driver_p_w": 3.5,
     "driver_p_count": 2,
 }
 

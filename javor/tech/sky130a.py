@@ -23,6 +23,7 @@ LAYERS = {
 # kit models of the leaf devices; a poly resistor's width is part of its model name
 MOS_MODELS = {
     "nfet_01v8": "sky130_fd_pr__nfet_01v8",
+    "nfet_01v8_lvt": "sky130_fd_pr__nfet_01v8_lvt",
     "pfet_01v8": "sky130_fd_pr__pfet_01v8",
     "pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt",
 }
