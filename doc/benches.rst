@@ -167,7 +167,7 @@ The bias testbench runs whole on ``tests/cases/benches/bias_ideal.sp``, where th
 DAC retiming
 ------------
 
-``dac_retiming`` holds the clock tree ``dac_clock`` and the three retimers of the DAC, ``xretimer1`` to ``xretimer3`` (``doc/retiming.rst``). The tree ends in one leaf inverter for each retimer, whose output is the net ``ck1``, ``ck2`` or ``ck3`` of ``dac_retiming``. Each retimer takes one bit of t[2:0] into a master latch that is transparent while clk is low, evaluates it at the rising edge in two complementary precharged latches, and drives the two switch gates of its unit through a set/reset hold stage, so that both gates hold for the whole period. signoff supplies ``dac_retiming`` and ``switch_pair`` to the testbenches.
+``dac_retiming`` holds the clock tree ``dac_clock`` and the three retimers of the DAC, ``xretimer1`` to ``xretimer3`` (``doc/retiming.rst``). The tree brings the pin's clk to each retimer and ends in one leaf inverter for each, whose output is the net ``ck1``, ``ck2`` or ``ck3`` of ``dac_retiming``. Each retimer takes one bit of t[2:0] into a master latch that is transparent while clk is low, evaluates it at the rising edge in two complementary precharged latches, and drives the two switch gates of its unit through a set/reset hold stage, so that both gates hold for the whole period. signoff supplies ``dac_retiming`` and ``switch_pair`` to the testbenches.
 
 .. list-table::
    :header-rows: 1
@@ -225,7 +225,7 @@ The gates must cross high, so that one switch is always on. At the crossing both
 
 Each crossing is searched from the falling clock edge 1 ns before its rising edge to the next rising edge, 2 ns after it. A gate pair that switches back inside that window, as a return-to-zero stage would at the falling edge, crosses twice, so the measurement ends the run instead of printing a figure. The hold windows open 400 ps after an edge, which leaves the delay bound and the gate edges behind, and close at the next rising edge. Each therefore holds a falling clock edge with the complement of the code on t, where a leaking retimer would move its gates.
 
-The supply current is read in the vdd source, unlike in the DAC testbenches. The tails of the loads are sunk to vss and fed from the held outputs, so the figure holds the retimers and the gate charge of the switch pairs and nothing else. The window is two whole periods of the alternating code, with one rising and one falling switch of every gate, and both of its ends fall where clk is low and t is quiet.
+The supply current is read in the vdd source, unlike in the DAC testbenches. The tails of the loads are sunk to vss and fed from the held outputs, so the figure holds the retimers and the gate charge of the switch pairs and nothing else. The charge that the clk source delivers to the leaf inverters and to the latches' clocked devices is not in it (``doc/retiming.rst``, Clock tree). The window is two whole periods of the alternating code, with one rising and one falling switch of every gate, and both of its ends fall where clk is low and t is quiet.
 
 Measurements
 ~~~~~~~~~~~~
@@ -355,7 +355,7 @@ The testbench integrates with Gear's method. Under the trapezoidal rule the pin 
 
 The final value is the mean over 1.6 to 1.95 ns after the edge, and the search runs to 1.95 ns, as in the step testbench of the DAC. ``settle.inc`` takes the step from the first point it is given, so the testbench passes it the current from 500 ps before the edge, where the current rests on the previous code, to the end of the search. Each crossing is searched from the falling clock edge before its rising edge to 2 ns after it, as in the retiming testbench. The deck also writes ngspice's own analysis time to its log (``rusage``), from which the cost of one simulated period is read for the CI budget.
 
-One run simulates 17.05 ns, 8.5 periods of the clock. At tt, on the committed latch row, ngspice's analysis took 15.6 s of one core (``signoff sim signoff/dac.toml cells_step --out build/mine/cells_step`` in the work tree at commit ca6a9a8, the five corners run side by side) and 20.5 s in the whole ``signoff run`` of the same tree, where every bench and sample ran beside it. One simulated period of the joined cells therefore costs 1.8 to 2.4 s of one core, against the 1 to 2 s that review row 22 assumed for the whole DAC top.
+One run simulates 17.05 ns, 8.5 periods of the clock. At tt, on the committed latch row, ngspice's analysis took 11.2 to 13.6 s of one core in three runs alone (``signoff sim signoff/dac.toml cells_step --corner tt --out build/mine/cs_tt`` in the work tree at commit c42e631, the first with a comment of the retimer's schematic not yet written) and 15.5 s in the whole ``signoff run`` of the same tree, where every bench and sample ran beside it. One simulated period of the joined cells therefore costs 1.3 to 1.8 s of one core. The previous latch row (commit ca6a9a8) took 15.6 s with the five corners run side by side and 20.5 s in the whole ``signoff run``, 1.8 to 2.4 s a period, and review row 22 assumed 1 to 2 s for the whole DAC top.
 
 The three cells are drawn alike, and the bias of a settled DAC barely moves, so ``spread_ps`` and the two departures can read a few femtoseconds or microvolts. The bench entry in ``signoff/dac.toml`` therefore lists them in ``as_printed``.
 

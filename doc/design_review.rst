@@ -270,10 +270,6 @@ Where the test or run comes with a later build step (architecture, Build order),
      - A ring check reads each built layout with ``klayout.db`` and fails unless every ring is closed and contacted all the way round.
      - The ring check and its gap cases, with the issue "The DAC's three remaining faults and the ring check". They have not been run yet, and the open item ``review:library:guard_ring_gaps`` in ``signoff/pending`` stands for them.
 
-Open questions
---------------
-
-The settling time at the slow corners depends on device sizes and the retimers' delay, and is judged only when the DAC top is built. The switching spread over mismatch is now measured on the extracted latch row: at most 2.83 ps over 30 samples at tt, against 10 ps.
    * - 52
      - A retimer whose hold stage drives the switch gates directly (set by a 6 um pfet on the PMOS-precharged latch, reset by a 1.5 um nfet on the NMOS-precharged latch, with 0.42 um cross-coupled keepers) met every row of the latch row on its extracted netlist, but the gates, held by the keepers alone while both latches precharge, moved by tens of mV at the falling clock edge and at the edge of t. On the joined cells the output current moved by up to about 12 uA, 2 % of the 600 uA step, after the current had settled, so no settling time could be read at four corners.
      - blocks acceptance of the settling rows and of ``nrz_hold``
@@ -282,8 +278,8 @@ The settling time at the slow corners depends on device sizes and the retimers' 
    * - 53
      - With the master's pfet side clocked by the pin's clk, so that the delayed clock could be left out, t reached m too late at ss_cold with the master's 4 um pfet stack and 1 um output inverter. The latches took the previous code at the edge, and the retiming testbench found no crossing.
      - blocks acceptance at ss_cold
-     - None kept (attempt 3 of ``doc/retiming.rst``).
-     - Row ``retiming_delay`` at ss_cold, whose ``crossing.inc`` ends the run when a gate pair does not switch.
+     - The committed retimer (attempt 7 of ``doc/retiming.rst``) clocks the master's pfet side from the pin's clk with two 3.5 um pfets at each level of its stack and 3 um nfets, and switches with 50 ps of setup to spare at ss_cold (row 57).
+     - Row ``retiming_delay`` at ss_cold, whose ``crossing.inc`` ends the run when a gate pair does not switch, and the setup probes of row 57.
    * - 54
      - Under the trapezoidal rule the pin currents of the joined cells ring by 5 to 12 uA, alternating in sign from one time point to the next, and the 1 % band of 6 uA read that ringing as a settling time of 612 ps where Gear's method gave 339 ps at tt.
      - the testbench measures the wrong thing
@@ -295,7 +291,42 @@ The settling time at the slow corners depends on device sizes and the retimers' 
      - None. The window is the one that the DAC's locked settling rows define, so the joined cells are measured as the DAC top will be. With the committed latch row the current stays in its band through the t edge at every corner.
      - ``cells_step`` at every corner.
    * - 56
-     - The 5 ps maximum step of the retiming testbenches gave the crossing level of retimer 2 at tt 1.05 mV below the 1 ps step, against the 1 mV agreement asked of it. Every delay, insertion and spread figure agreed within 0.16 ps, and every other level within 0.93 mV.
+     - At commit ca6a9a8 the 5 ps maximum step of the retiming testbenches gave the crossing level of retimer 2 at tt 1.05 mV below the 1 ps step, against the 1 mV agreement asked of it. Every delay, insertion and spread figure agreed within 0.16 ps, and every other level within 0.93 mV.
      - none, the level is 0.4 V above its 1.3 V bound
-     - None. The 5 ps step is kept, at about a third of the cost.
-     - ``make step-check`` at tt and ss_cold, which exits non-zero on this one figure, a listed miss (``doc/retiming.rst``).
+     - None. The 5 ps step is kept, at about a third of the cost. The redrawn latch row widened the gap (row 58).
+     - ``make step-check`` at tt and ss_cold, which exits non-zero on the crossing levels, a listed miss (``doc/retiming.rst``).
+   * - 57
+     - The redrawn retimer's master closes at the pin's rising edge, when the PMOS-precharged latch evaluates, so its pfet stack must carry t to m within the port's 200 ps setup time. With two 3 um pfets at each level it switched at ss_cold with 170 ps of setup but took the previous code with 150 ps.
+     - degrades margin
+     - Two 3.5 um pfets at each level: every edge switches with 150 ps of setup at ss_cold and 130 ps at ss_hot, and the latches fail with 130 ps at ss_cold. Two 4 um pfets held with 130 ps at ss_cold for 3 uA more (the exploration script of row 62), and were not taken.
+     - Probes on copies of the retiming testbench's run folders with the code edges moved later (``doc/retiming.rst``). No testbench sweeps the setup time, and none is planned.
+   * - 58
+     - With the redrawn latch row the 5 ps step reads the crossing levels 4.4 to 5.4 mV under the 1 ps step at tt and ss_cold, against the 1 mV asked. The gates now cross lower on their edges, where they move faster. Every delay, insertion and spread figure agreed within 0.14 ps.
+     - none, the 5 ps step reads low, 43 mV above the 1.3 V bound at the worst corner
+     - None. The 5 ps step of the architecture is kept. A 2.5 ps step put the levels within 0.9 mV at tt for about twice the cost (a probe), which would apply to the retiming testbench alone.
+     - ``make step-check``, a listed miss.
+   * - 59
+     - The PMOS-precharged latch and the master now take the pin's clk, so the clk pin carries about 110 fF where the previous latch row put 73 fF on it (charge of a rising edge at tt). The clock driver outside the DAC supplies the difference, the equivalent of about 33 uA at 500 MHz, and no supply row of the DAC counts it.
+     - changes the interface
+     - Stated in ``doc/retiming.rst``. The DAC's datasheet must give the capacitance of the clk pin.
+     - The charge probe of ``doc/retiming.rst``. The datasheet comes with build step 4 and is not written yet.
+   * - 60
+     - The gates of the redrawn latch row cross at 1.42 V at ss_hot, where the previous row crossed at 1.63 V. The common-source node dips deeper while both switches conduct, and the output current overshoots by 14.5 % of the step after the crossing and decays with the node's time constant. On the joined cells settling takes 363.6 ps at ss_hot, and 166.4 ps from the crossing, against the stretch rows' 350 and 150 ps.
+     - degrades margin, 36 ps under the locked 400 ps before the top's wiring
+     - None kept. Driver nfets of 3.45 um gave 354 ps at 0.549 mA and 199.5 ps of delay (``doc/retiming.rst``).
+     - Stretch rows ``cells_settle_rise``, ``cells_crossing_rise`` and ``cells_crossing_fall``, missed at ss_hot, and the DAC's locked settling rows when the step testbench comes.
+   * - 61
+     - The latch row takes 2,532 um2 against the 2,000 um2 of its budget line. Each retimer holds 40 devices in eight rows of six slots, and each ring with its channel takes 5 to 8.6 um of height, so the retimer is 58 um tall.
+     - degrades margin on the DAC's locked area row
+     - None in this build step. Fewer rings, with two rows of one kind in a ring, or a narrower column pitch are the levers.
+     - Stretch row ``retiming_area``, missed, and the DAC's locked ``area`` row when the top comes.
+   * - 62
+     - Attempts 5 and 6 of the latch row, the sizing search between them and the setup and settling alternatives were measured in decks assembled by an exploration script that resized the devices of an extracted netlist and kept its wiring. The script is not in the repository, so those figures cannot be repeated from it.
+     - none on the design, the record is weaker
+     - The committed design's figures all come from ``signoff run`` and from probes on its own run folders. The exploration figures are marked as such in ``doc/retiming.rst``.
+     - None.
+
+Open questions
+--------------
+
+The settling time at the slow corners depends on device sizes and the retimers' delay, and is judged only when the DAC top is built. On the joined cells it is 363.6 ps at ss_hot (row 60). The switching spread over mismatch is measured on the extracted latch row: at most 3.52 ps over 30 samples at tt, against 10 ps.

@@ -23,7 +23,7 @@ The Python packages are pinned in `pyproject.toml`. laygo2 0.6.9 is taken from P
 | `make signoff` | runs `signoff run` on each block configuration in `signoff/`, whole |
 | `make test` | runs pytest on the library, its checkers and measurements |
 | `make check-placement` | reads the built `dac_core` through Magic's extraction and fails unless each unit's source segments, and the replica's, are centred on the array with a neighbour on each side |
-| `make step-check` | runs the retiming testbench at tt and ss_cold with its 5 ps maximum step and with a 1 ps step, and fails unless the figures agree within 0.5 ps and 1 mV (not part of CI; it fails today on one crossing level, see `doc/retiming.rst`) |
+| `make step-check` | runs the retiming testbench at tt and ss_cold with its 5 ps maximum step and with a 1 ps step, and fails unless the figures agree within 0.5 ps and 1 mV (not part of CI; it fails today on the crossing levels, which the 5 ps step reads 4 to 6 mV low, see `doc/retiming.rst`) |
 | `make sizing` | reruns the DAC sizing script, which rewrites the committed `blocks/dac/sizing.toml` (about 10 minutes on 8 cores, not part of CI) |
 
 ## Repository layout
