@@ -111,7 +111,7 @@ Over 30 mismatch samples at tt the spread of the three switching instants (``ret
 
 Every row of the latch row is met but the area, with 3 ps of delay, 43 mV of crossing level and 5 uA of supply current to spare at the worst corners. The previous latch row (commit 11339dd) took 274 ps, 0.77 mA and 3,291 um2.
 
-The setup time was probed by moving each code's edge on t later than the 200 ps that the port allows, in copies of the retiming testbench's run folders of the same signoff run. Every edge switched with 150 ps of setup at ss_cold, 130 ps at ss_hot and 110 ps at tt and ff_hot, and the latches took the previous code with 130 ps at ss_cold and 110 ps at ss_hot. The master's pfets set that margin. With the row's devices resized in its extracted netlist by a script that was not committed, master pfets of 3 um failed at ss_cold with 150 ps, and 4 um held with 130 ps for 3 uA more. No testbench sweeps the setup time, so these probes are its only record.
+The setup time was probed by moving each code's edge on t later than the 200 ps that the port allows, in copies of the retiming testbench's run folders of the same signoff run. Every edge switched with 150 ps of setup at ss_cold, 130 ps at ss_hot and 110 ps at tt and ff_hot, and the latches took the previous code with 130 ps at ss_cold and 110 ps at ss_hot. The master's pfets set that margin. With the row's devices resized in its extracted netlist by a script that was not committed, master pfets of 3 um failed at ss_cold with 150 ps, and 4 um held with 130 ps for 3 uA more. No testbench sweeps the setup time, so these probes are its only record. In the same way the complement of each code was applied 20, 40 and 60 ps after the edge instead of 100 ps, at tt, ss_cold, ff_cold and ff_hot, and every edge still switched, with the gates held within 8 mV. The master closes on the pin's clk and on ckb, well inside the port's 100 ps hold time.
 
 Step size
 ~~~~~~~~~
@@ -219,7 +219,7 @@ Attempts 1 to 3 showed that the switch gate of a 16 um switch needs a low-impeda
 Hand estimate of the delay
 --------------------------
 
-Each stage of the crossing path is taken as its load charged through half the supply by the on-current of its driver, t = C (vdd / 2) / I, with a step at its input. The on-currents at tt, |Vgs| = |Vds| = 1.8 V and l = 0.15 um, are 476 uA per um for nfet_01v8, 543 uA per um for nfet_01v8_lvt and 183 uA per um for pfet_01v8 (one operating point in ngspice). The load of a node is its wiring in the extracted latch row of commit c42e631, 1.75 fF per um of gate on it and 0.8 fF (nfet) or 1.0 fF (pfet) per um of drain or source on it. The rising gate also carries one switch gate of 16 um.
+Each stage of the crossing path is taken as its load charged through half the supply by the on-current of its driver, t = C (vdd / 2) / I, with a step at its input. The on-currents at tt, with the magnitudes of Vgs and Vds at 1.8 V and l = 0.15 um, are 476 uA per um for nfet_01v8, 543 uA per um for nfet_01v8_lvt and 183 uA per um for pfet_01v8 (one operating point in ngspice). The load of a node is its wiring in the extracted latch row of commit c42e631, 1.75 fF per um of gate on it and 0.8 fF (nfet) or 1.0 fF (pfet) per um of drain or source on it. The rising gate also carries one switch gate of 16 um.
 
 .. list-table::
    :header-rows: 1
