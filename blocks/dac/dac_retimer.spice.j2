@@ -1,7 +1,7 @@
 {% set r = retimer %}
-{% set nfet = "sky130_fd_pr__nfet_01v8" %}
-{% set pfet = "sky130_fd_pr__pfet_01v8" %}
 {% set kit = "sky130_fd_pr__" %}
+{% set nfet = kit ~ "nfet_01v8" %}
+{% set pfet = kit ~ "pfet_01v8" %}
 {% set l = "l=" ~ (r.l | number) %}
 .subckt dac_retimer clk ckb t swp swn vdd vss
 * master, transparent while clk is low

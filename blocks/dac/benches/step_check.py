@@ -8,6 +8,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from javor.spice import NUMBER
+
 CONFIG = Path("signoff/dac.toml")
 WORK = Path("build/step_check")
 FINE_STEP = "1p"
@@ -15,7 +17,6 @@ FINE_STEP = "1p"
 # largest difference allowed between the two steps, by the unit at the end of a figure's name
 TOLERANCES = {"ps": 0.5, "mv": 1.0, "v": 1e-3}
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(r"\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)(.*)")
 TRAN = re.compile(r"(?im)^([ \t]*tran)[ \t]+(.*?)[ \t]*$")
 INCLUDE = re.compile(r"""(?im)^([ \t]*\.inc\w*[ \t]+)(['"]?)([^'"\s]+)\2""")
