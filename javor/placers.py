@@ -1,7 +1,7 @@
 import math
 from numbers import Integral
 
-from javor.primitives import draw
+from javor import draw
 from javor.tech import sky130a
 
 __all__ = ["PlacementError", "common_centroid", "interdigitated", "centroid", "centre", "slot", "place",

@@ -6,7 +6,7 @@ from laygo2.object.database import Design
 from javor import leaf, magic, placers
 from javor.checks import placement
 from javor.checks.placement import check, examine, main
-from javor.primitives import draw
+from javor import draw
 from javor.tech import sky130a
 
 # Every .ext in tests/cases/placement was written here, not extracted by Magic,

@@ -7,7 +7,8 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Instance, Pin
 
 from javor import magic, netlist, placers
-from javor.primitives import current_cell, draw, mirror_array, switch_pair
+from javor import draw
+from javor.primitives import current_cell, mirror_array, switch_pair
 from javor.tech import sky130a
 
 ROOT = Path(__file__).resolve().parents[1]

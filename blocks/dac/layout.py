@@ -5,8 +5,8 @@ from pathlib import Path
 
 from laygo2.object.database import Design
 
-from javor import magic, netlist, placers
-from javor.primitives import current_cell, draw, guard_ring, mirror_array, rows, switch_pair
+from javor import draw, magic, netlist, placers
+from javor.primitives import current_cell, guard_ring, mirror_array, rows, switch_pair
 from javor.primitives.mirror_array import drain_net, source_net
 from javor.primitives.routing import Tracks
 from javor.tech import sky130a

@@ -3,9 +3,9 @@ import math
 import numpy as np
 from laygo2.object.database import Design
 
-from javor import placers
+from javor import draw, placers
 from javor.leaf import leaf
-from javor.primitives import draw, guard_ring
+from javor.primitives import guard_ring
 from javor.tech import sky130a
 
 # spacing between bounding boxes, the placers' own

@@ -1,6 +1,6 @@
-from javor import placers
+from javor import draw, placers
 from javor.leaf import leaf
-from javor.primitives import current_cell, draw, guard_ring
+from javor.primitives import current_cell, guard_ring
 from javor.primitives.current_cell import TAP_ROW_GAP, tap_strip
 from javor.primitives.routing import Tracks
 from javor.tech import sky130a

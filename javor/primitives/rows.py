@@ -2,8 +2,9 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from javor import draw
 from javor.leaf import leaf
-from javor.primitives import draw, guard_ring
+from javor.primitives import guard_ring
 from javor.tech import sky130a
 
 # Channel tracks run on met2 and the terminals reach them on met1; a net that

@@ -2,8 +2,9 @@ import math
 
 from laygo2.object.database import Design
 
+from javor import draw
 from javor.leaf import leaf
-from javor.primitives import draw, guard_ring
+from javor.primitives import guard_ring
 from javor.tech import sky130a
 
 # width of the met2 output straps
