@@ -216,11 +216,16 @@ def test_retimer_rows_refuse_a_leaf_inverter_of_other_devices(sizes, monkeypatch
 
 
 def test_bias_rows_put_each_resistor_end_on_its_net(sizes):
-    groups = layout.bias_groups(sizes)
-    resistors = {device.name: device.nets for group in groups for row in group for device in row.devices
+    devices, mirror = layout.bias_groups(sizes)
+    resistors = {device.name: device.nets for group in devices for row in group for device in row.devices
                  if device and device.kind == "n" and "A0" in device.nets}
     assert resistors["xshift0"] == {"A0": "vcas", "B0": "shift1"}
     assert resistors["xshift3"] == {"A0": "level", "B0": "shift3"}
+    assert resistors["xcopy_degeneration"] == {"A0": "copy_source", "B0": "vss"}
+
+    # the mirror's pfets alone in the second ring
+    assert [device.name for group in mirror for row in group for device in row.devices] == \
+        ["xmirror_in", "xmirror_out"]
     with pytest.raises(ValueError, match="no node"):
         layout._resistor(next(e for e in layout._devices("dac_bias", sizes).values() if e.name == "xshift0"), "level")
 

@@ -1,9 +1,12 @@
 import argparse
+import copy
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+import numpy as np
 from laygo2.object.database import Design
+from laygo2.object.physical import Pin
 
 from javor import draw, magic, netlist, placers
 from javor.primitives import current_cell, guard_ring, mirror_array, rows, switch_pair
@@ -33,7 +36,10 @@ OFF_GRID = {
     "dac_clock": ["clock branches on met2 and met3 (draw_tree)"],
     "dac_retiming": ["terminal columns, channel tracks, trunks and ring contacts (rows.draw_rows)",
                      "clock branches on met2 and met3 (draw_tree)", "supply buses and port extensions"],
-    "dac_bias": ["terminal columns, channel tracks, trunks and ring contacts (rows.draw_rows)"],
+    "dac_bias": ["terminal columns, channel tracks, trunks and ring contacts (rows.draw_rows)",
+                 "the two rings' joins over their tops"],
+    "dac": ["the wires of dac_core, dac_retiming and dac_bias",
+            "switch gate risers and their met2 jogs, vss ties to the core's ring, iref, rep, vcas and vdd on met4"],
 }
 
 
@@ -246,21 +252,20 @@ def leaf_groups(sizes, leaf):
                                         [("down", [None] * len(nfets) + pfets)]])
 
 
-# The bias block's rows: its nfets and resistors in two rows of one P+ ring,
-# facing each other across the ring's inner channel, and the PMOS mirror in an
-# N+ ring above. A resistor is given with the net of its bottom contact, so
-# that the shift's segments alternate and join on either side. Every column
-# is as wide as its widest device in any row, so the mirror's pfets keep one
-# finger: two fingers would halve their ring's height but widen two columns
-# over the whole height of the block.
+# The bias block in two rings side by side: its nfets and resistors in one
+# P+ ring, and the PMOS mirror in an N+ ring to the right, so that the block
+# is as short as its longest resistor and fits under the core. A resistor is
+# given with the net of its bottom contact, so that the shift's segments
+# alternate and join on either side. The two rings join mirror and vcas on
+# met2 over their tops, and every port leaves at the top, towards the core.
 BIAS_ROWS = [
-    [("down", ["xcopy", ("xcopy_degeneration", "vss"), "xcascode", ("xshift0", "vcas"), ("xshift1", "shift2")]),
-     ("up", ["xlevel", ("xlevel_degeneration", "level_source"), "xlevel_cascode", ("xshift2", "shift2"),
-             ("xshift3", "level")])],
-    [("down", ["xmirror_in", None, "xmirror_out"])],
+    [("up", ["xcopy", ("xcopy_degeneration", "copy_source"), "xcascode", ("xshift0", "vcas"), ("xshift1", "shift2"),
+             ("xshift2", "shift2"), ("xshift3", "level"), "xlevel_cascode", ("xlevel_degeneration", "level_source"),
+             "xlevel"])],
 ]
-BIAS_PORTS = {"iref": "bottom", "vcas": "bottom", "rep": "bottom"}
-
+BIAS_MIRROR_ROWS = [[("up", ["xmirror_in", "xmirror_out"])]]
+BIAS_PORTS = {"iref": "top", "vcas": "top", "rep": "top"}
+BIAS_JOINED = ("mirror", "vcas")
 
 def _resistor(element, bottom):
     first, second = element.nodes[:2]
@@ -273,8 +278,12 @@ def _resistor(element, bottom):
 
 
 def bias_groups(sizes):
-    """The bias block's devices, read from its schematic, in the rings of BIAS_ROWS."""
-    return _groups("dac_bias", _devices("dac_bias", sizes), BIAS_ROWS)
+    """The bias block's devices, read from its schematic: the rings of BIAS_ROWS and of BIAS_MIRROR_ROWS."""
+    found = _devices("dac_bias", sizes)
+    mirror = {name for _, names in BIAS_MIRROR_ROWS[0] for name in names}
+    return (_groups("dac_bias", {name: element for name, element in found.items() if name not in mirror}, BIAS_ROWS),
+            _groups("dac_bias", {name: element for name, element in found.items() if name in mirror},
+                    BIAS_MIRROR_ROWS))
 
 
 def rows_cell(name, groups, ports):
@@ -286,8 +295,51 @@ def rows_cell(name, groups, ports):
     return design, anchors
 
 
+def draw_bias(design, sizes, origin=(0, 0)):
+    """The bias block's two rings side by side from origin, joined over their tops; returns its port boxes."""
+    grid = sky130a.placement_grid()
+    groups, mirror_groups = bias_groups(sizes)
+    x0, y0 = origin
+    ports = {**BIAS_PORTS, **dict.fromkeys(BIAS_JOINED, "top")}
+    left = rows.draw_rows(design, grid, groups, ports=ports, origin=origin, prefix="bias")
+
+    # the mirror's well a group gap clear of the P+ ring
+    trial = rows.draw_rows(Design(name="trial", libname="javor"), grid, mirror_groups,
+                           ports=dict.fromkeys(BIAS_JOINED, "top"))
+    well = trial["rings"][0][0][0] - guard_ring.NWELL_ENCLOSURE
+    right_x = max(box[1][0] for box in left["rings"]) + rows.GROUP_GAP - well
+    right = rows.draw_rows(design, grid, mirror_groups, ports=dict.fromkeys(BIAS_JOINED, "top"),
+                           origin=(sky130a.snap(right_x), y0), prefix="mirror")
+
+    # the joins, one met2 track each over both rings
+    top = max(left["top"], right["top"])
+    half = sky130a.WIRE["met3"]["width"] // 2
+    boxes = {}
+    for index, net in enumerate(BIAS_JOINED):
+        y = top + rows.MARGIN + index * rows.TRACK
+        xs = [int(draw.centre(side["ports"][net])[0]) for side in (left, right)]
+        for x, side in zip(xs, (left, right)):
+            draw.vwire(design, "met3", x, side["top"] - 300, y)
+            draw.via(design, "via2", x, y, "x", "y")
+        draw.hwire(design, "met2", min(xs), max(xs), y, width=rows.TRACK_WIDTH)
+
+    # ports over the joins, and the supplies on their rings' trunks
+    edge = top + rows.MARGIN + len(BIAS_JOINED) * rows.TRACK + rows.EDGE
+    for net in BIAS_PORTS:
+        x = int(draw.centre(left["ports"][net])[0])
+        draw.vwire(design, "met3", x, left["top"] - 300, edge)
+        boxes[net] = [[x - half, edge - 600], [x + half, edge]]
+    boxes["vss"] = left["ports"]["vss"]
+    boxes["vdd"] = right["ports"]["vdd"]
+    return boxes, edge
+
+
 def dac_bias(sizes, name="dac_bias"):
-    return rows_cell(name, bias_groups(sizes), BIAS_PORTS)[0]
+    design = Design(name=name, libname="javor")
+    boxes, _ = draw_bias(design, sizes)
+    for net, box in boxes.items():
+        draw.label(design, net, "met3", box)
+    return design
 
 
 def dac_retimer(sizes, name="dac_retimer"):
@@ -433,6 +485,159 @@ def dac_retiming(sizes, name="dac_retiming"):
     return design
 
 
+# The DAC's column, bottom up: the bias block, the core, and the latch row
+# over the switches. The latch row is moved right by RETIMING_SHIFT, so that
+# each retimer's gate trunks come down beside their switch pair, clear of the
+# core's output risers. The bias block's port stubs reach BIAS_OVERLAP into
+# the core's outline, over its ring, where the core has no met2 or met3.
+RETIMING_SHIFT = 600
+BIAS_SHIFT = 3000
+BIAS_OVERLAP = rows.EDGE
+# names the top keeps from its cells' labels; vb is the iref pin
+KEPT = {
+    "core": {"vb": "iref", "vcas": "vcas", "rep": "rep", "outp": "outp", "outn": "outn", "vss": "vss",
+             **{f"{net}{k}": f"{net}{k}" for net in ("swp", "swn", "com", "cs", "s") for k in (1, 2, 3)}},
+    "retiming": {net: net for net in ("clk", "t0", "t1", "t2", "vdd", "vss")}
+    | {f"{net}{k}": f"{net}{k}" for net in ("swp", "swn", "hp", "hn", "ck") for k in (1, 2, 3)},
+    "bias": {},
+}
+
+
+def _shift(box, dx, dy):
+    (x0, y0), (x1, y1) = np.asarray(box)
+    return [[int(x0 + dx), int(y0 + dy)], [int(x1 + dx), int(y1 + dy)]]
+
+
+def _merge(top, cell, offset, prefix, names):
+    """Copy a cell's shapes into top, moved by offset; a label is kept under its new name or dropped."""
+    labels = {}
+    for index, element in enumerate(cell.elements.values()):
+        if isinstance(element, Pin):
+            if element.netname not in names:
+                continue
+            net = names[element.netname]
+            box = _shift(element.xy, *offset)
+            top.append(Pin(xy=np.asarray(box), layer=element.layer, netname=net, name=f"{prefix}_{index}"))
+            labels.setdefault(net, []).append((element.layer[0], box))
+            continue
+        moved = copy.deepcopy(element)
+        moved.name = f"{prefix}_{index}"
+        moved.xy = np.asarray(element.xy) + np.asarray(offset)
+        top.append(moved)
+    return labels
+
+
+def _label(labels, net, layer):
+    found = [box for name, box in labels.get(net, []) if name == sky130a.LAYERS.get(layer, layer)]
+    if len(found) != 1:
+        raise ValueError(f"expected one {layer} label of {net}, found {len(found)}")
+    return found[0]
+
+
+def dac(sizes, name="dac"):
+    """The bias block, the core and the latch row in one column, wired as dac.spice.j2."""
+    design = Design(name=name, libname="javor")
+    core = dac_core(sizes, name="core")
+    retiming = dac_retiming(sizes, name="retiming")
+    bias = Design(name="bias", libname="javor")
+    bias_ports, _ = draw_bias(bias, sizes)
+    (core_left, core_bottom), (_, core_top) = draw.extent(core)
+    (_, bias_bottom), (_, bias_top) = draw.extent(bias)
+    (_, retiming_bottom), _ = draw.extent(retiming)
+
+    # the column from the core's origin
+    bias_offset = (BIAS_SHIFT, core_bottom - bias_top + BIAS_OVERLAP)
+    retiming_offset = (RETIMING_SHIFT, core_top - retiming_bottom)
+    labels = {"core": _merge(design, core, (0, 0), "core", KEPT["core"]),
+              "retiming": _merge(design, retiming, retiming_offset, "rt", KEPT["retiming"]),
+              "bias": _merge(design, bias, bias_offset, "bias", KEPT["bias"])}
+    bias_ports = {net: _shift(box, *bias_offset) for net, box in bias_ports.items()}
+
+    _gates(design, labels)
+    _bias_wires(design, labels, bias_ports)
+    _supplies(design, labels, bias_ports, core_top)
+    return design
+
+
+def _gates(design, labels):
+    """Each retimer's gate trunks down beside its switch pair, and across on met2 to the gate bars."""
+    for k in (1, 2, 3):
+        for net in ("swp", "swn"):
+            trunk = _label(labels["retiming"], f"{net}{k}", "met3")
+            bar = _label(labels["core"], f"{net}{k}", "met1")
+            x = int(draw.centre(trunk)[0])
+            bar_x, y = (int(value) for value in draw.centre(bar))
+            draw.vwire(design, "met3", x, y, trunk[1][1])
+            draw.via(design, "via2", x, y, "x", "x")
+            draw.hwire(design, "met2", x, bar_x, y)
+            draw.via(design, "via1", bar_x, y, "y", "x")
+
+
+def _bias_wires(design, labels, ports):
+    """iref, rep and vcas from the bias block's top up to the core on met4.
+
+    iref and rep turn over the bias block, below the via of vcas, so that
+    the three cross nothing on met4.
+    """
+    targets = {"iref": _label(labels["core"], "iref", "met3"), "rep": _label(labels["core"], "rep", "met3")}
+    edge = ports["vcas"][1][1]
+    turns = {"iref": edge - 1100, "rep": edge - 1800}
+    for net, turn in turns.items():
+        x = int(draw.centre(ports[net])[0])
+        line = targets[net]
+        line_x, line_y = int(draw.centre(line)[0]), int(line[0][1]) + 300
+        draw.via(design, "via3", x, turn, "y", "x")
+        draw.hwire(design, "met4", x, line_x, turn)
+        draw.vwire(design, "met4", line_x, turn, line_y)
+        draw.via(design, "via3", line_x, line_y, "y", "y")
+
+    # vcas straight up onto the cascodes' gate bus
+    x = int(draw.centre(ports["vcas"])[0])
+    bus = _label(labels["core"], "vcas", "met2")
+    if not bus[0][0] < x < bus[1][0]:
+        raise ValueError(f"the bias block's vcas at x {x} misses the cascode gate bus")
+    y = int(draw.centre(bus)[1])
+    draw.via(design, "via3", x, edge - 250, "y", "y")
+    draw.vwire(design, "met4", x, edge - 250, y)
+    draw.via(design, "via2", x, y, "x", "y")
+    draw.via(design, "via3", x, y, "y", "y")
+    draw.vwire(design, "met3", x, y - 200, y + 200, width=sky130a.via_pad("via3", "bottom", "y")[0])
+    return turns
+
+
+def _supplies(design, labels, ports, core_top):
+    """vss of the bias block and of the latch row onto the core's ring, and the bias block's vdd up to the latch
+    row's vdd bus on met4."""
+    ring = _label(labels["core"], "vss", "met1")
+
+    # bias block's vss trunk up to the bottom side of the ring
+    x = int(draw.centre(ports["vss"])[0])
+    y = int(ring[0][1]) + guard_ring.MET1_WIDTH // 2
+    draw.vwire(design, "met3", x, ports["vss"][0][1], y)
+    draw.via(design, "via2", x, y, "x", "x")
+    draw.via(design, "via1", x, y, "x", "x")
+
+    # the first retimer's vss trunk down to the top side
+    bus = _label(labels["retiming"], "vss", "met2")
+    x = int(bus[0][0]) + rows.TRACK_WIDTH // 2
+    y = core_top - guard_ring.MET1_OFFSET - guard_ring.MET1_WIDTH // 2
+    draw.vwire(design, "met3", x, y, y + 1500)
+    draw.via(design, "via2", x, y, "x", "x")
+    draw.via(design, "via1", x, y, "x", "x")
+
+    # bias block's vdd up to the last retimer's vdd trunk at its bus
+    bus = _label(labels["retiming"], "vdd", "met2")
+    bus_x, bus_y = int(bus[1][0]) - rows.TRACK_WIDTH // 2, int(draw.centre(bus)[1])
+    x = int(draw.centre(ports["vdd"])[0])
+    start = int(ports["vdd"][1][1]) - 300
+    turn = ports["vcas"][1][1] - 1800
+    draw.via(design, "via3", x, start, "y", "y")
+    draw.vwire(design, "met4", x, start, turn)
+    draw.hwire(design, "met4", x, bus_x, turn)
+    draw.vwire(design, "met4", bus_x, turn, bus_y)
+    draw.via(design, "via3", bus_x, bus_y, "y", "y")
+
+
 CELLS = {
     "switch_pair": lambda sizes: switch_pair.cell(sizes["switch"]),
     "current_cell": lambda sizes: current_cell.cell(sizes),
@@ -441,13 +646,14 @@ CELLS = {
     "dac_clock": dac_clock,
     "dac_retiming": dac_retiming,
     "dac_bias": dac_bias,
+    "dac": dac,
 }
 
 
 def _leaves(sizes):
     """Every leaf of the block, built once here so that the cells' workers find them made."""
     parts = switch_pair.leaves(sizes["switch"]) + current_cell.leaves(sizes) + list(core_parts(sizes).values())
-    groups = retimer_groups(sizes, leaf=1) + bias_groups(sizes)
+    groups = retimer_groups(sizes, leaf=1) + [group for part in bias_groups(sizes) for group in part]
     groups += [group for leaf in (1, 2, 3) for group in leaf_groups(sizes, leaf)]
     return parts + [device.part for group in groups for row in group for device in row.devices if device]
 

@@ -15,6 +15,7 @@ LAYERS = {
     "met1": "metal1",
     "met2": "metal2",
     "met3": "metal3",
+    "met4": "metal4",
     "ptap": "psubdiff",
     "ntap": "nsubdiff",
     "nwell": "nwell",
@@ -58,6 +59,7 @@ WIRE = {
     "met1": {"width": 140, "space": 140, "area": 83000},
     "met2": {"width": 140, "space": 140, "area": 67600},
     "met3": {"width": 300, "space": 300, "area": 240000},
+    "met4": {"width": 300, "space": 300, "area": 240000},
 }
 
 # Magic paints a contact type over the cut plus its base enclosure, so each via
@@ -67,6 +69,7 @@ VIA = {
     "mcon": {"cut": "viali", "size": 170, "bottom": ("li1", 0, 0), "top": ("met1", 30, 30)},
     "via1": {"cut": "via1", "size": 260, "bottom": ("met1", 0, 30), "top": ("met2", 0, 30)},
     "via2": {"cut": "via2", "size": 280, "bottom": ("met2", 0, 45), "top": ("met3", 25, 25)},
+    "via3": {"cut": "via3", "size": 320, "bottom": ("met3", 5, 25), "top": ("met4", 5, 5)},
 }
 
 
@@ -131,7 +134,8 @@ PITCH = {
     "li1": track_pitch("li1", [("mcon", "bottom", "y")]),
     "met1": track_pitch("met1", [("via1", "bottom", "y"), ("mcon", "top", "y")]),
     "met2": track_pitch("met2", [("via1", "top", "x"), ("via2", "bottom", "x")]),
-    "met3": track_pitch("met3", [("via2", "top", "y")]),
+    "met3": track_pitch("met3", [("via2", "top", "y"), ("via3", "bottom", "y")]),
+    "met4": track_pitch("met4", [("via3", "top", "y")]),
 }
 
 
