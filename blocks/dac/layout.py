@@ -64,7 +64,15 @@ def core_parts(sizes):
 
 
 def dac_core(sizes, name="dac_core"):
-    """Three units and the replica on one common-centroid array; each unit's cascode and switch pair above it."""
+    return draw_core(sizes, name)[0]
+
+
+def draw_core(sizes, name="dac_core", buses=True):
+    """Three units and the replica on one common-centroid array; each unit's cascode and switch pair above it.
+
+    Without buses, the outputs stop at a via2 on each switch's strap, for the DAC's own output tree. Returns the
+    design and the straps' via points of outp and outn, unit by unit.
+    """
     design = Design(name=name, libname="javor")
     grid = sky130a.placement_grid()
     pattern = core_pattern(sizes)
@@ -136,16 +144,18 @@ def dac_core(sizes, name="dac_core"):
     for net, points in risers.items():
         for x, y in points:
             outputs.via(design, x, y)
-            outputs.vwire(design, x, y, bus_y[net])
-            outputs.via(design, x, bus_y[net])
-        bus = outputs.hwire(design, min(x for x, _ in points), max(x for x, _ in points), bus_y[net])
-        draw.label(design, net, "met2", Tracks.box(bus))
+            if buses:
+                outputs.vwire(design, x, y, bus_y[net])
+                outputs.via(design, x, bus_y[net])
+        if buses:
+            bus = outputs.hwire(design, min(x for x, _ in points), max(x for x, _ in points), bus_y[net])
+            draw.label(design, net, "met2", Tracks.box(bus))
 
     draw.label(design, "vb", "met3", _line_box(lines["vb"]))
     draw.label(design, "rep", "met3", _line_box(lines[drain_net("replica")]))
     ring = guard_ring.p_ring(design, design.bbox)
     mirror_array.tie_to_ring(design, anchors, ring)
-    return design
+    return design, {net: [(int(x), int(y)) for x, y in points] for net, points in risers.items()}
 
 
 def _line_box(line):
@@ -488,14 +498,17 @@ def dac_retiming(sizes, name="dac_retiming"):
 # The DAC's column, bottom up: the bias block, the core, and the latch row
 # over the switches. The latch row is moved right by RETIMING_SHIFT, so that
 # each retimer's gate trunks come down beside their switch pair, clear of the
-# core's output risers. The bias block's port stubs reach BIAS_OVERLAP into
-# the core's outline, over its ring, where the core has no met2 or met3.
+# core's output risers. Both neighbours reach into the core's outline over
+# its ring, where the core has no met2 or met3: the bias block by its joins
+# and port stubs, and the latch row by its gate stubs, as far as its lowest
+# met1 stays a spacing clear of the ring's.
 RETIMING_SHIFT = 600
 BIAS_SHIFT = 3000
-BIAS_OVERLAP = rows.EDGE
+BIAS_OVERLAP = 2300
+RETIMING_OVERLAP = 600
 # names the top keeps from its cells' labels; vb is the iref pin
 KEPT = {
-    "core": {"vb": "iref", "vcas": "vcas", "rep": "rep", "outp": "outp", "outn": "outn", "vss": "vss",
+    "core": {"vb": "iref", "vcas": "vcas", "rep": "rep", "vss": "vss",
              **{f"{net}{k}": f"{net}{k}" for net in ("swp", "swn", "com", "cs", "s") for k in (1, 2, 3)}},
     "retiming": {net: net for net in ("clk", "t0", "t1", "t2", "vdd", "vss")}
     | {f"{net}{k}": f"{net}{k}" for net in ("swp", "swn", "hp", "hn", "ck") for k in (1, 2, 3)},
@@ -537,7 +550,7 @@ def _label(labels, net, layer):
 def dac(sizes, name="dac"):
     """The bias block, the core and the latch row in one column, wired as dac.spice.j2."""
     design = Design(name=name, libname="javor")
-    core = dac_core(sizes, name="core")
+    core, straps = draw_core(sizes, name="core", buses=False)
     retiming = dac_retiming(sizes, name="retiming")
     bias = Design(name="bias", libname="javor")
     bias_ports, _ = draw_bias(bias, sizes)
@@ -547,16 +560,69 @@ def dac(sizes, name="dac"):
 
     # the column from the core's origin
     bias_offset = (BIAS_SHIFT, core_bottom - bias_top + BIAS_OVERLAP)
-    retiming_offset = (RETIMING_SHIFT, core_top - retiming_bottom)
+    retiming_offset = (RETIMING_SHIFT, core_top - retiming_bottom - RETIMING_OVERLAP)
     labels = {"core": _merge(design, core, (0, 0), "core", KEPT["core"]),
               "retiming": _merge(design, retiming, retiming_offset, "rt", KEPT["retiming"]),
               "bias": _merge(design, bias, bias_offset, "bias", KEPT["bias"])}
     bias_ports = {net: _shift(box, *bias_offset) for net, box in bias_ports.items()}
 
     _gates(design, labels)
+    _outputs(design, labels, straps)
     _bias_wires(design, labels, bias_ports)
     _supplies(design, labels, bias_ports, core_top)
     return design
+
+
+# Levels of the output trees over the cascodes' gate bus, on met4 with met3
+# risers: the middle unit's first leg and its return, then the bus that joins
+# the outer units, outn a track above outp at each.
+OUTPUT_LEVELS = {"first": 1200, "back": 3200, "bus": 5200}
+OUTPUT_STEP = {"outp": 0, "outn": 700}
+
+
+def _outputs(design, labels, straps):
+    """outp and outn from the three switch pairs to a met3 pin each, every unit by one length of wire.
+
+    The outer units join on a met4 bus whose middle is the pin. The middle
+    unit, under the pin, takes a U of half a unit pitch out and back, outp to
+    the left and outn to the right, so that its path is as long as theirs.
+    """
+    base = int(draw.centre(_label(labels["core"], "vcas", "met2"))[1])
+    half = sky130a.WIRE["met3"]["width"] // 2
+    lengths = {}
+    for net, side in (("outp", -1), ("outn", 1)):
+        (x1, y1), (x2, y2), (x3, y3) = straps[net]
+        first, back, bus = (base + OUTPUT_LEVELS[level] + OUTPUT_STEP[net] for level in ("first", "back", "bus"))
+        turn = x2 + side * sky130a.snap((x3 - x1) / 4)
+
+        # outer units up to the bus
+        for x, y in ((x1, y1), (x3, y3)):
+            draw.vwire(design, "met3", x, y, bus)
+            draw.via(design, "via3", x, bus, "y", "x")
+        draw.hwire(design, "met4", x1, x3, bus)
+
+        # middle unit: up, out and back on met4, and up to the bus
+        draw.vwire(design, "met3", x2, y2, first)
+        draw.via(design, "via3", x2, first, "y", "x")
+        draw.hwire(design, "met4", x2, turn, first)
+        draw.vwire(design, "met4", turn, first, back)
+        draw.hwire(design, "met4", turn, x2, back)
+        if net == "outp":
+            draw.vwire(design, "met4", x2, back, bus)
+        else:
+            # on met3 under the outp bus
+            draw.via(design, "via3", x2, back, "y", "x")
+            draw.vwire(design, "met3", x2, back, bus)
+            draw.via(design, "via3", x2, bus, "y", "x")
+
+        # the pin on met3 at the bus's middle
+        if net == "outp":
+            draw.via(design, "via3", x2, bus, "y", "x")
+        pin = draw.vwire(design, "met3", x2, bus - 600, bus)
+        draw.label(design, net, "met3", [[x2 - half, bus - 600], [x2 + half, bus + half]])
+        lengths[net] = [abs(x2 - x1) + bus - y1, abs(x3 - x2) + bus - y3,
+                        2 * abs(turn - x2) + bus - y2]
+    return lengths
 
 
 def _gates(design, labels):
