@@ -49,78 +49,11 @@ tran 5p 17.05n 0 5p
 * cpu time of the run, for the ci budget
 rusage time trantime tranpoints
 
-* differential current sunk at the pins, outp less outn
-let current = i(vpinp) - i(vpinn)
-let point = vector(length(time))
-let spread_most = 0
-
-* the rising code change at 7 ns and the falling one at 13 ns
-foreach edge 3 6
-  let clock = 1n + 2n * $edge
-
-  * gate crossings, each searched from the falling clock edge before to the next rising edge
-  let spread_instants = vector(3)
-  foreach cell 1 2 3
-    let cross_t = time
-    let cross_p = v(swp{$cell})
-    let cross_n = v(swn{$cell})
-    let cross_ref = clock
-    let cross_from = clock - 1n
-    let cross_to = clock + 2n
-    .include crossing.inc
-    let spread_instants[$cell - 1] = clock + cross_ps * 1e-12
-  end
-  .include spread.inc
-  if spread_ps gt spread_most
-    let spread_most = spread_ps
-  end
-
-  * settling from the clk pin and from the latest crossing
-  * settle.inc takes the step from its first point, so the current is cut to start 500 ps before
-  * the edge, where it rests on the previous code, and to end at the end of the search.
-  let first = vecmax((time le clock - 500p) * point)
-  let last = vecmin((time ge clock + 1.95n) * point + (time lt clock + 1.95n) * length(time))
-  let settle_t = time[first, last]
-  let settle_i = current[first, last]
-  let settle_edge = clock
-  let settle_from = clock + 1.6n
-  let settle_to = clock + 1.95n
-  .include settle.inc
-  let from_clock$edge = settle_ps
-  let settle_edge = vecmax(spread_instants)
-  .include settle.inc
-  let from_crossing$edge = settle_ps
-end
-
-* bias departure at the edge after each change, against the last edge of the same code
-let vb_most = 0
-let vcas_most = 0
-foreach edge 3 6
-  let departure_t = time
-  let departure_at = 1n + 2n * ($edge + 1)
-  let departure_ref = 1n + 2n * ($edge + 2)
-  let departure_v = v(iref)
-  .include departure.inc
-  if departure_mv gt vb_most
-    let vb_most = departure_mv
-  end
-  let departure_v = v(vcas)
-  .include departure.inc
-  if departure_mv gt vcas_most
-    let vcas_most = departure_mv
-  end
-end
-
-let settle_rise_ps = from_clock3
-let settle_fall_ps = from_clock6
-let crossing_rise_ps = from_crossing3
-let crossing_fall_ps = from_crossing6
-let spread_ps = spread_most
-let vb_departure_mv = vb_most
-let vcas_departure_mv = vcas_most
-print settle_rise_ps settle_fall_ps
-print crossing_rise_ps crossing_fall_ps
-print spread_ps
-print vb_departure_mv vcas_departure_mv
+* probed nodes
+set step_swp = swp
+set step_swn = swn
+set step_vb = iref
+set step_vcas = vcas
+.include step.inc
 .endc
 .end

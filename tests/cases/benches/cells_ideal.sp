@@ -1,4 +1,4 @@
-* ideal dac_retiming, dac_core and dac_bias for the cells_step testbench
+* ideal dac_retiming, dac_core and dac_bias for the cells_step and step testbenches
 * The gates of retimer k cross at half the supply rise_k after the edge at 7 ns and fall_k after
 * the edge at 13 ns, each gate ramping over 30 ps. Unit k sinks 100 uA into outp and outn in
 * proportion to its gates. A 12 uA pulse into outp ends in a 12 ps ramp centred settle_rise after
