@@ -6,8 +6,7 @@ import pytest
 from laygo2.object.database import Design
 from laygo2.object.physical import Instance, Pin
 
-from javor import magic, netlist, placers
-from javor import draw
+from javor import draw, magic, netlist, placers
 from javor.primitives import current_cell, mirror_array, switch_pair
 from javor.tech import sky130a
 
@@ -235,3 +234,64 @@ def test_clock_branches_are_of_one_length(sizes, monkeypatch, tmp_path):
     design = Design(name="clock", libname="javor")
     anchors = layout.draw_clock(design, sizes, layout.retimer_frame(sizes))
     assert len(set(anchors["lengths"])) == 1
+
+
+def test_dac_outputs_reach_their_pins_by_one_length(sizes):
+    core, straps = layout.draw_core(sizes, name="core", buses=False)
+    labels = {"core": layout._merge(Design(name="copy", libname="javor"), core, (0, 0), "core", layout.KEPT["core"])}
+    design = Design(name="trees", libname="javor")
+    lengths = layout._outputs(design, labels, straps)
+    for net in ("outp", "outn"):
+        assert max(lengths[net]) - min(lengths[net]) <= 2 * sky130a.MANUFACTURING_GRID, net
+
+    # the pins on met3, one each
+    pins = [item for item in design.elements.values() if isinstance(item, Pin)]
+    assert sorted((pin.netname, pin.layer[0]) for pin in pins) == [("outn", "metal3"), ("outp", "metal3")]
+
+
+def test_dac_stacks_its_cells_in_the_core_column(sizes):
+    design = layout.dac(sizes)
+    (left, bottom), (right, top) = draw.extent(design)
+    (core_left, _), (core_right, _) = draw.extent(layout.dac_core(sizes))
+    assert (left, right) == (core_left, core_right)
+
+    # ports, and the nets a testbench sets or probes
+    names = set(labels(design))
+    assert {"vdd", "vss", "clk", "t0", "t1", "t2", "iref", "outp", "outn"} <= names
+    for k in (1, 2, 3):
+        assert {f"hp{k}", f"hn{k}", f"swp{k}", f"swn{k}", f"com{k}"} <= names
+    assert "vb" not in names
+
+
+def test_merge_refuses_a_label_that_is_not_there():
+    cell = Design(name="cell", libname="javor")
+    draw.rect(cell, "met3", [[0, 0], [300, 600]])
+    draw.label(cell, "vb", "met3", [[0, 0], [300, 600]])
+    labels = layout._merge(Design(name="top", libname="javor"), cell, (1000, 0), "cell", {"vb": "iref"})
+    assert labels == {"iref": [("metal3", [[1000, 0], [1300, 600]])]}
+    with pytest.raises(ValueError, match="one met2 label of iref"):
+        layout._label(labels, "iref", "met2")
+    with pytest.raises(ValueError, match="one met3 label of rep"):
+        layout._label(labels, "rep", "met3")
+
+
+def test_library_imports_run_downward():
+    """Modules at the top of the library take nothing from the primitives or checks over them, and the tech module
+    takes nothing from the library."""
+    import ast
+
+    def imported(path):
+        found = set()
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.ImportFrom) and node.module:
+                found.add(node.module)
+                found.update(f"{node.module}.{alias.name}" for alias in node.names)
+            elif isinstance(node, ast.Import):
+                found.update(alias.name for alias in node.names)
+        return {name for name in found if name.startswith("javor")}
+
+    package = ROOT / "javor"
+    for path in package.glob("*.py"):
+        assert not {name for name in imported(path) if name.startswith(("javor.primitives", "javor.checks"))}, path
+    for path in (package / "tech").glob("*.py"):
+        assert not {name for name in imported(path) if not name.startswith("javor.tech")}, path

@@ -502,7 +502,7 @@ def dac_retiming(sizes, name="dac_retiming"):
 # its ring, where the core has no met2 or met3: the bias block by its joins
 # and port stubs, and the latch row by its gate stubs, as far as its lowest
 # met1 stays a spacing clear of the ring's.
-RETIMING_SHIFT = 600
+RETIMING_SHIFT = 500
 BIAS_SHIFT = 3000
 BIAS_OVERLAP = 2300
 RETIMING_OVERLAP = 600
