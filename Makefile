@@ -1,7 +1,7 @@
 PYTHON ?= .venv/bin/python
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists layouts signoff test sizing clean check-placement step-check
+.PHONY: all netlists layouts signoff test sizing clean check-placement step-check picture
 
 all: netlists layouts
 
@@ -25,6 +25,10 @@ check-placement:
 # the retiming bench at its committed step against a 1 ps step, at tt and ss_cold (about 2 minutes, not in CI)
 step-check:
 	$(PYTHON) blocks/dac/benches/step_check.py
+
+# the layout picture of doc/dac.rst, committed; run 'make layouts' first
+picture:
+	$(PYTHON) blocks/dac/picture.py build/gds/dac.gds doc/dac_layout.png --width 400
 
 test:
 	$(PYTHON) -m pytest -q -n $(JOBS) tests

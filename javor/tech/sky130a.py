@@ -21,6 +21,12 @@ LAYERS = {
     "nwell": "nwell",
 }
 
+# GDS layers of a layout picture: wells, diffusion and tap, poly, li1 and met1 to met4, and their cuts
+PICTURE_LAYERS = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44),
+                  (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)}
+# the kit's KLayout layer colours, under its root
+LAYER_PROPERTIES = ("libs.tech", "klayout", "tech", f"{KIT}.lyp")
+
 # kit models of the leaf devices; a poly resistor's width is part of its model name
 MOS_MODELS = {
     "nfet_01v8": "sky130_fd_pr__nfet_01v8",
