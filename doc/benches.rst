@@ -34,14 +34,16 @@ Bias stand-in
 
 The core and matching testbenches bias the core from ``bias_standin``, which ``make netlists`` renders from ``blocks/dac/bias_standin.spice.j2`` into ``build/netlist/bias_standin.spice`` with the sizes of ``blocks/dac/sizing.toml``. It contains a single cascode of a tenth of a unit's total cascode width, with its drain on vb, its gate on vcas and its source on rep. An ideal 10 uA from vdd into vb, which is one segment's current, therefore flows through the stand-in cascode into the replica segment of the core. The replica is diode-connected through the cascode, so vb settles where the replica carries 10 uA, which sets every unit to its full current, and the replica source sees the Vds of a unit segment. The testbenches hold no device sizes of their own.
 
-vcas is an ideal VCVS above vb, in place of the second replica branch of the bias block. Ideal elements are allowed only in testbenches. The offset spans the window that the bias block must deliver, which the ``[bias]`` section of ``sizing.toml`` gives as ``vcas_offset_min`` and ``vcas_offset_max``. The subcircuit parameter ``high`` selects the end, 0 (the default) for the low end and 1 for the high end.
+vcas is an ideal VCVS above vb, in place of the second replica branch of the bias block. Ideal elements are allowed only in testbenches. The offset spans the window that the bias block must deliver at the corner of the run. ``sizing.toml`` gives one window per corner, ``[bias.tt]`` to ``[bias.ff_hot]``, each with ``vcas_offset_min`` and ``vcas_offset_max`` and the corner's ``vdd`` and ``temp``. A deck does not know its corner by name, so the VCVS picks the window with nested conditions on the ``vdd`` parameter and ``temper``, within 5 mV and 0.5 C. A pair that matches no corner gives vcas = 0 / 0, and the operating point fails rather than run on another corner's window. The subcircuit parameter ``high`` selects the end, 0 (the default) for the low end and 1 for the high end.
+
+``blocks/dac/size.py`` sets each corner's window for the chosen unit. The low end is the least offset on a 5 mV step that keeps 50 mV of source margin at that corner. The high end is the largest offset at which the unit still keeps 20 mV of cascode Vds over Vdsat at outp = 0.6 V and a first-step rout of 2.2 MOhm in the sweep model, 10 % over the bound. The confirming runs of the unit's schematic at both ends then move the low end up where the source margin falls under 50 mV, and the high end down where the cascode leaves saturation or rout falls under 2 MOhm.
 
 Core testbench
 ~~~~~~~~~~~~~~
 
 ``blocks/dac/benches/core.sp`` measures each unit in turn with the other two steered to outn. The switch gates are PWL sources whose time-zero value is taken by the operating point and the DC sweep, and the control section changes them with ``alter``. For the operating point and the sweep, unit k has swp at vdd and swn at 0. For the transient, unit k starts on outn and swp rises while swn falls, each over the full swing in 30 ps (100 to 130 ps, 50 % point at 115 ps), and unit k is then returned to outn before the next unit. The transient runs to 1 ns with a maximum step of 1 ps, and the whole testbench runs at reltol 1e-5 because a 0.1 V step moves the outp current by only 50 nA at the 2000 kOhm bound.
 
-Every analysis runs for each unit at both ends of the vcas window (``alterparam bias_standin high=...`` and ``reset``). ``unit_ua`` is printed six times, once for each unit at each end, and every value is judged. ``rout_kohm`` and ``settle_ps`` are printed three times each, in unit order, and each takes the worse end of its unit.
+Every analysis runs for each unit at both ends of the corner's vcas window (``alterparam bias_standin high=...`` and ``reset``). ``vcas_offset_v`` is printed at each end, low end first, with no row. ``unit_ua`` is printed six times, once for each unit at each end, and every value is judged. ``rout_kohm`` and ``settle_ps`` are printed three times each, in unit order, and each takes the worse end of its unit.
 
 .. list-table::
    :header-rows: 1
@@ -62,12 +64,12 @@ Every analysis runs for each unit at both ends of the vcas window (``alterparam 
 
 ``settle_ps`` runs from the 50 % point of the gate edges to the last time the outp current lies outside its final value plus or minus 1 % of the step. The final value is the time-weighted mean over 0.8 to 1 ns, the step is taken from the first point of the transient, and the search runs to 1 ns. Note that the outp current includes the charge that the gate edges couple through the switches, which is part of what has to settle.
 
-The testbench saves only v(outp) and i(vout). Saving every node and device vector of the kit models doubles the run time, and ``reset`` drops the save list, so it is given again at each end of the window.
+The testbench saves only v(outp), i(vout), v(vb) and v(vcas). Saving every node and device vector of the kit models doubles the run time, and ``reset`` drops the save list, so it is given again at each end of the window.
 
 Matching testbench
 ~~~~~~~~~~~~~~~~~~
 
-``blocks/dac/benches/core_mismatch.sp`` runs three operating points with vcas at the low end of the window. Before each, ``alter`` steers one unit to outp and the other two to outn, and the unit current is read in the outp source. A sample keeps its mismatch across the three operating points. A mismatch of the replica moves the three units alike, so it drops out of the errors.
+``blocks/dac/benches/core_mismatch.sp`` runs three operating points with vcas at the low end of the tt window. Before each, ``alter`` steers one unit to outp and the other two to outn, and the unit current is read in the outp source. A sample keeps its mismatch across the three operating points. A mismatch of the replica moves the three units alike, so it drops out of the errors.
 
 The error of unit k is (I_k - mean) / mean * 100 * sqrt(3/2), with the mean taken over the three units, as in the mismatch rows of the DAC.
 
@@ -87,7 +89,7 @@ Bias testbench
 
 ``blocks/dac/benches/bias.sp`` runs ``dac_core`` on the bias block ``dac_bias`` in place of the stand-in. ``make netlists`` renders the block from ``blocks/dac/dac_bias.spice.j2`` with the ``[bias_branch]`` section of ``sizing.toml``, and signoff supplies both cells. An ideal 10 uA from vdd drives the iref pin, which is also the core's vb. The bias block takes vdd through a 0 V source (``vmeter``), so its own current is read apart from iref. outp is driven at 0.6 V and outn at 0.9 V.
 
-The first operating point, with every unit on outn, gives the bias figures. Three more follow, each with one unit steered to outp by static gates as in the matching testbench.
+The first operating point, with every unit on outn, gives the bias figures. Three more follow, each with one unit steered to outp by static gates as in the matching testbench. After the run, ``blocks/dac/benches/vcas_margin.py`` (the bench's ``post``) reads ``vcas_offset_v`` from ``run.log`` in ``$SIGNOFF_DIR``, takes the window of ``$SIGNOFF_CORNER`` from ``sizing.toml`` and prints ``vcas_margin_mv``. A log without exactly one ``vcas_offset_v`` or a corner without a window makes it exit non-zero with no figure.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +102,9 @@ The first operating point, with every unit on outn, gives the bias figures. Thre
    * - ``vcas_v``
      - voltage of the cascode gates
    * - ``vcas_offset_v``
-     - vcas less vb, for the window of the ``[bias]`` section
+     - vcas less vb
+   * - ``vcas_margin_mv``
+     - the nearer of vcas_offset_v less the low end and the high end less vcas_offset_v, in mV, against the corner's window; negative outside it
    * - ``supply_ua``
      - current in ``vmeter``
    * - ``unit_ua``
@@ -123,8 +127,8 @@ Devices are renumbered in the extracted netlist, so a segment's Vdsat cannot be 
      - ``vb_v``
      - 0.6 to 1.2 V, the compliance of the bandgap's bias output
    * - ``bias_vcas_window``
-     - ``vcas_offset_v``
-     - 0.345 to 0.425 V, the ``[bias]`` window of ``sizing.toml``
+     - ``vcas_margin_mv``
+     - at least 0 mV, inside the corner's window of ``sizing.toml``
    * - ``bias_unit_current``
      - ``unit_ua``
      - 98 to 102 uA

@@ -28,7 +28,7 @@ Circuit
 
 The cascode-bias branch needs no matching to the units, so its devices lie here and not in the core's array. A copy of one source segment (``xcopy`` with ``xcopy_degeneration``, gate on vb) conducts 10 uA, which a PMOS mirror (``xmirror_in``, ``xmirror_out``, 16 by 2 um) pushes into vcas. From vcas the current falls through a level shift of four res_high_po segments of 0.69 by 18.78 um (about 38 kOhm in all) to the foot of a second copy of the iref path, a cascode gated by vcas over a segment with its own degeneration. The foot therefore sits within a few millivolts of vb, every MOS and degeneration term cancels, and vcas lies above vb by the mirrored current times the shift resistance. The copy segment has no cascode, so the branch starts by itself as soon as iref lifts vb. The block draws 20 uA from vdd, against the 30 uA of the budget.
 
-The offset is a current times a resistance, so it follows the sheet resistance of res_high_po, which spans -15.6 % (ff_cold) to +18.5 % (ss_hot) of its typical value. The least offset that keeps 50 mV of source margin also moves with the corner, from about 0.26 V at ff_cold to about 0.36 V at ss_hot (the offset less the margin above 50 mV, from the schematic runs), and the shift moves the same way. The window of the ``[bias]`` section of ``sizing.toml`` (0.345 to 0.425 V) is one band for every corner, 80 mV wide, which the sizing script set for the spread of a replica bias before this block was designed. The shift spans 124 mV over the corners, so the offset leaves the window at ss_hot and ff_cold, while the source margin and the cascode margin hold at every corner. A low-W/L diode in place of the resistor spans at least 115 mV and moves the wrong way with temperature, and a current set by a transistor voltage over a resistor, which would cancel the sheet resistance, needs 100 to 190 kOhm and more than 30 uA.
+The offset is a current times a resistance, so it follows the sheet resistance of res_high_po, which spans -15.6 % (ff_cold) to +18.5 % (ss_hot) of its typical value. The least offset that keeps 50 mV of source margin also moves with the corner, from about 0.26 V at ff_cold to about 0.36 V at ss_hot (the offset less the margin above 50 mV, from the schematic runs), and the shift moves the same way. The shift spans 124 mV over the corners, more than the single 80 mV window (0.345 to 0.425 V) that the sizing script first gave for every corner, so the offset left that window at ss_hot and ff_cold while the source margin and the cascode margin held at every corner. The sizing script now gives each corner its own window (``[bias.tt]`` to ``[bias.ff_hot]`` in ``sizing.toml``, see ``doc/sizing.rst``), from 50 mV of source margin at the low end to 20 mV of cascode margin at outp = 0.6 V at the high end, and the row ``bias_vcas_window`` judges the offset against the window of its corner. A low-W/L diode in place of the resistor spans at least 115 mV and moves the wrong way with temperature, and a current set by a transistor voltage over a resistor, which would cancel the sheet resistance, needs 100 to 190 kOhm and more than 30 uA.
 
 Layout
 ------
@@ -87,4 +87,4 @@ The figures come from ``signoff run signoff/dac.toml`` in the work tree at commi
      - 157.1
      - 20.6
 
-Every row of the block is met except the vcas window at ss_hot and ff_cold, for the reason given above. The block measures 15.4 by 72.0 um, 1,111 um2 against the bias block's 500 um2 budget line, because its 16 um devices are one finger each and its six resistors are 16 to 19 um long. The 30-sample mismatch of the offset was not run in signoff; a schematic run at tt gave a sigma of 6.8 mV.
+Every row of the block was met except the vcas window at ss_hot and ff_cold, for the reason given above. Against each corner's own window, ``signoff sim signoff/dac.toml bias`` on the extracted block, whose offsets are those of the table, gives a ``vcas_margin_mv`` of 89.4 (tt), 144.0 (ss_cold), 37.9 (ss_hot), 73.3 (ff_cold) and 19.3 mV (ff_hot), the nearer end being the low end except at ss_hot, so the row is met at every corner. The block measures 15.4 by 72.0 um, 1,111 um2 against the bias block's 500 um2 budget line, because its 16 um devices are one finger each and its six resistors are 16 to 19 um long. The 30-sample mismatch of the offset was not run in signoff; a schematic run at tt gave a sigma of 6.8 mV.

@@ -378,7 +378,9 @@ def test_cases_use_the_bench_measurements():
     assert INCLUDE.findall((BENCHES / "core_mismatch.sp").read_text()) == [STANDIN]
     assert INCLUDE.findall((BENCHES / "retiming.sp").read_text()) == [
         "edge.inc", "crossing.inc", "spread.inc", "hold.inc", "hold.inc", "mean.inc"]
-    assert INCLUDE.findall((BENCHES / "cells_step.sp").read_text()) == [
+    assert INCLUDE.findall((BENCHES / "cells_step.sp").read_text()) == ["step.inc"]
+    assert INCLUDE.findall((BENCHES / "step.sp").read_text()) == ["step.inc"]
+    assert INCLUDE.findall((BENCHES / "step.inc").read_text()) == [
         "crossing.inc", "spread.inc", "settle.inc", "settle.inc", "departure.inc", "departure.inc"]
 
 
@@ -436,6 +438,9 @@ def test_core_figures(tmp_path):
     power_low, power_high = (1, 8, 2), (4, 1, 2)
     parameters = ideal_units(currents, (rout_low, rout_high), (power_low, power_high))
     log = clean_log(ideal_bench("core.sp", parameters, tmp_path), tmp_path)
+
+    # the ideal stand-in puts vcas on vb at the low end and 1 V above it at the high end
+    assert printed(log, "vcas_offset_v") == pytest.approx([0, 1], abs=1e-9)
 
     # at 0.9 V each unit adds 0.9 V / r to its current, one line per unit at each end
     expected = [current + 0.9 / r * 1e3 for rout in (rout_low, rout_high) for current, r in zip(currents, rout)]
@@ -592,19 +597,19 @@ def test_retiming_instantiates_the_cells():
 CELLS_STEP_CODES = [0, 0, 0, 1, 1, 1, 0, 0, 0]
 
 
-def ideal_cells(rise, fall, settle, vb, vcas, tmp_path):
-    """cells_step.sp on the ideal cells, with crossing delays and settling times in ps and bias moves in mV."""
+def ideal_cells(rise, fall, settle, vb, vcas, tmp_path, bench="cells_step.sp", cells=CASES / "cells_ideal.sp"):
+    """A step bench on the ideal cells, with crossing delays and settling times in ps and bias moves in mV."""
     parameters = {f"rise{k}": f"{value}p" for k, value in enumerate(rise, 1)}
     parameters |= {f"fall{k}": f"{value}p" for k, value in enumerate(fall, 1)}
     parameters |= {"settle_rise": f"{settle[0]}p", "settle_fall": f"{settle[1]}p",
                    "vb_rise": f"{vb[0]}m", "vb_fall": f"{vb[1]}m",
                    "vcas_rise": f"{vcas[0]}m", "vcas_fall": f"{vcas[1]}m"}
     text = INCLUDE.sub(lambda match: f".include {(BENCHES / match[1]).resolve()}",
-                       (BENCHES / "cells_step.sp").read_text())
+                       (BENCHES / bench).read_text())
     title, rest = text.split("\n", 1)
     values = " ".join(f"{name}={value}" for name, value in parameters.items())
-    deck = tmp_path / "cells_step.sp"
-    deck.write_text(f"{title}\n.param {values}\n.include {CASES / 'cells_ideal.sp'}\n{rest}")
+    deck = tmp_path / bench
+    deck.write_text(f"{title}\n.param {values}\n.include {cells}\n{rest}")
     return deck
 
 
@@ -702,6 +707,135 @@ def test_cells_step_wires_the_cells_as_the_dac():
     assert re.findall(r"(?m)^\.options .*$", circuit) == [".options method=gear"]
 
 
+# step testbench of the DAC top, on the ideal cells wired as the dac of dac_ideal.sp
+
+IDEAL_DAC = CASES / "dac_ideal.sp"
+STEP_CASES = [
+    # the larger spread, the later settling and the larger vcas move at the rising change, the larger
+    # vb move at the falling one
+    ((170, 150, 185), (160, 165, 150), (345, 320), (0.2, -0.35), (0.6, -0.1)),
+    # and the reverse
+    ((160, 165, 150), (170, 150, 185), (320, 345), (-0.35, 0.2), (-0.1, 0.6)),
+]
+
+
+def ideal_dac(tmp_path, case=STEP_CASES[0], cells=IDEAL_DAC):
+    return ideal_cells(*case, tmp_path, bench="step.sp", cells=cells)
+
+
+def schematic_net(path):
+    """Whether xdac.x1.n names a net of the rendered schematic below the dac."""
+    instance, *inner, node = path.split(".")
+    assert instance == "xdac"
+    cell = "dac"
+    for name in inner:
+        _, elements = netlist.subcircuit(netlist.render(BLOCK, cell), cell)
+        cell = next(element.model for element in elements if element.name == name)
+    ports, elements = netlist.subcircuit(netlist.render(BLOCK, cell), cell)
+    return node in ports or any(node in element.nodes for element in elements)
+
+
+def test_ideal_dac_is_the_schematic():
+    assert netlist.subcircuit(IDEAL_DAC.read_text(), "dac") == netlist.subcircuit(netlist.render(BLOCK, "dac"), "dac")
+
+
+@pytest.mark.parametrize("rise, fall, settle, vb, vcas", STEP_CASES)
+def test_step_figures(rise, fall, settle, vb, vcas, tmp_path):
+    log = clean_log(ideal_dac(tmp_path, (rise, fall, settle, vb, vcas)), tmp_path)
+    assert printed(log, "settle_rise_ps") == pytest.approx([settle[0]], rel=1e-6)
+    assert printed(log, "settle_fall_ps") == pytest.approx([settle[1]], rel=1e-6)
+
+    # timed from the latest of the three crossings, unit 3 at one change and unit 2 at the other
+    assert printed(log, "crossing_rise_ps") == pytest.approx([settle[0] - max(rise)], rel=1e-6)
+    assert printed(log, "crossing_fall_ps") == pytest.approx([settle[1] - max(fall)], rel=1e-6)
+
+    # 35 ps at one change and 15 ps at the other
+    assert printed(log, "spread_ps") == pytest.approx([35], rel=1e-6)
+    assert printed(log, "vb_departure_mv") == pytest.approx([0.35], rel=1e-6)
+    assert printed(log, "vcas_departure_mv") == pytest.approx([0.6], rel=1e-6)
+
+
+def test_step_stimulus():
+    deck = (BENCHES / "step.sp").read_text()
+    cells = (BENCHES / "cells_step.sp").read_text()
+    assert re.findall(r"(?m)^vclk .*$", deck) == ["vclk clk vss pulse(0 {vdd} 985p 30p 30p 970p 2n)"]
+    assert source_points(deck, "vt") == source_points(cells, "vt") == stimulus_points(CELLS_STEP_CODES)
+
+    # the run of cells_step, which step.inc reads to the edge at 17 ns
+    run = re.compile(r"(?m)^tran 5p \S+ 0 5p$")
+    assert run.findall(deck) == run.findall(cells) == ["tran 5p 17.05n 0 5p"]
+
+
+def test_step_wires_the_dac():
+    deck = (BENCHES / "step.sp").read_text()
+    circuit, control = deck.split(".control")
+    elements = [line.split() for line in circuit.splitlines()[1:] if line[:1].isalpha()]
+    assert [words for words in elements if words[0][0] in "xm"] == [
+        "xdac vdd vss clk t t t iref outp outn dac".split()]
+    assert netlist.subcircuit(netlist.render(BLOCK, "dac"), "dac")[0] == "vdd vss clk t0 t1 t2 iref outp outn".split()
+    assert not re.search(r"(?im)^[xm]\S*\s.*\b[wl]\s*=", deck)
+
+    assert re.search(r"(?m)^vsupply vdd 0 \{vdd\}$", deck)
+    assert re.search(r"(?m)^vground vss 0 0$", deck)
+    assert re.search(r"(?m)^iref vdd iref 10u$", deck)
+
+    # each load returned to node 0, with a meter between it and the pin
+    for side in "pn":
+        assert re.search(rf"(?m)^vpin{side} load{side} out{side} 0$", deck)
+        assert re.search(rf"(?m)^rload{side} load{side} source{side} 50$", deck)
+        assert re.search(rf"(?m)^vsource{side} source{side} 0 0\.9$", deck)
+        assert re.search(rf"(?m)^cload{side} load{side} 0 100f$", deck)
+    assert sorted(words[0] for words in elements) == sorted(
+        ["vsupply", "vground", "iref", "vclk", "vt", "xdac"]
+        + [f"{name}{side}" for side in "pn" for name in ("vpin", "rload", "vsource", "cload")])
+
+    # every unit on outn, the first code, on nodes of the schematic
+    hold = [f"v(xdac.xretiming.xretimer{k}.hp)={{vdd}} v(xdac.xretiming.xretimer{k}.hn)=0" for k in (1, 2, 3)]
+    assert re.findall(r"(?m)^\.ic (.*)$", deck) == [" ".join(hold)]
+    assert all(schematic_net(f"xdac.xretiming.xretimer{k}.{node}") for k in (1, 2, 3) for node in ("hp", "hn"))
+
+    lines = [line.strip() for line in control.splitlines()]
+    first = next(k for k, line in enumerate(lines) if re.match(r"(tran|op|dc|ac|noise)\b", line))
+    assert "set num_threads=1" in lines[:first]
+    gates = [f"xdac.{gate}{k}" for k in (1, 2, 3) for gate in ("swp", "swn")]
+    saved = [line.split()[1:] for line in lines[:first] if line.startswith("save ")]
+    assert saved == [[f"v({gate})" for gate in gates] + ["i(vpinp)", "i(vpinn)", "v(iref)", "v(xdac.vcas)"]]
+    assert all(schematic_net(node) for node in gates + ["xdac.vcas"])
+
+    # the probes that step.inc reads, after the transient
+    probes = {name: value for name, value in re.findall(r"(?m)^set (step_\w+) = (\S+)$", control)}
+    assert probes == {"step_swp": "xdac.swp", "step_swn": "xdac.swn", "step_vb": "iref", "step_vcas": "xdac.vcas"}
+    assert re.findall(r"(?m)^\.include .*$", control) == [".include step.inc"]
+
+    assert re.findall(r"(?m)^\.options .*$", circuit) == [".options method=gear"]
+
+
+@pytest.mark.parametrize("line, garbled, include", [
+    # a gate probe naming no net
+    ("set step_swp = xdac.swp\n", "set step_swp = xdac.gate\n", "crossing"),
+    # a bias probe naming no net, which would otherwise read vb a second time
+    ("set step_vcas = xdac.vcas\n", "set step_vcas = xdac.cascode\n", "departure"),
+    # a probe left unset
+    ("set step_vb = iref\n", "", "step"),
+], ids=["gate", "bias", "unset"])
+def test_garbled_step_probe_fails_the_run(line, garbled, include, tmp_path):
+    deck = ideal_dac(tmp_path)
+    text = deck.read_text()
+    assert text.count(line) == 1
+    deck.write_text(text.replace(line, garbled))
+    assert_fails(deck, rf"{include}\.inc needs", tmp_path)
+
+
+def test_gate_missing_from_the_top_cell_fails_the_run(tmp_path):
+    # unit 3's swn under another name: the run must stop, not measure unit 3 on unit 2's swn
+    text = IDEAL_DAC.read_text()
+    assert text.count(" swn3 ") == 2
+    cells = tmp_path / "dac_ideal.sp"
+    cells.write_text(text.replace(" swn3 ", " gate3 ").replace(".include cells_ideal.sp",
+                                                                 f".include {CASES / 'cells_ideal.sp'}"))
+    assert_fails(ideal_dac(tmp_path, cells=cells), r"crossing\.inc needs", tmp_path)
+
+
 # bias stand-in and the core's replica segment
 
 def _devices(text):
@@ -729,15 +863,58 @@ def test_bias_standin_follows_the_sizing():
     assert float(values["l"]) == pytest.approx(cascode["l"])
 
 
-def test_vcas_spans_the_window():
+def limit_corners():
+    with open(ROOT / "signoff" / "dac.limits.toml", "rb") as handle:
+        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+
+
+def test_sizing_gives_each_corner_its_window():
+    windows = netlist.read_sizes(BLOCK)["bias"]
+    corners = limit_corners()
+    assert list(windows) == list(corners)
+    for name, corner in corners.items():
+        window = windows[name]
+        assert (window["vdd"], window["temp"]) == (corner["vdd"], corner["temp"]), name
+        assert 0 < window["vcas_offset_min"] < window["vcas_offset_max"], name
+
+
+def standin_deck(vdd, temp, tmp_path):
+    """The rendered stand-in at one supply and temperature, a resistor in place of its cascode,
+    with vdd set twice as signoff sets it."""
     sizes = netlist.read_sizes(BLOCK)
     text = netlist.render(BLOCK, "bias_standin", sizes)
-    expression = re.search(r"(?m)^ecascode vcas vss vol='v\(vb\) \+ (\S+) \+ high \* \((\S+) - (\S+)\)'$", text)
-    assert expression, text
-    low, high, again = (float(value) for value in expression.groups())
-    assert low == again == pytest.approx(sizes["bias"]["vcas_offset_min"])
-    assert high == pytest.approx(sizes["bias"]["vcas_offset_max"])
     assert re.search(r"(?m)^\.subckt bias_standin vb vcas rep vss high=0$", text)
+    model = netlist.device_model(sizes["cascode"]["device"], sizes["cascode"]["w"])
+    deck = tmp_path / "standin.sp"
+    deck.write_text(f"bias stand-in at {vdd} V and {temp} C\n.param vdd=1.8\n"
+                    f".subckt {model} d g s b w=1 l=1\nrchannel d s 1meg\n.ends {model}\n{text}"
+                    "vb vb 0 0.7\n"
+                    "xlow vb vcas_low rep 0 bias_standin\n"
+                    "xhigh vb vcas_high rep 0 bias_standin high=1\n"
+                    ".control\nop\nlet low_v = v(vcas_low) - v(vb)\nlet high_v = v(vcas_high) - v(vb)\n"
+                    "print low_v high_v\n.endc\n"
+                    f".temp {temp}\n.param vdd={vdd}\n.end\n")
+    return deck
+
+
+@pytest.mark.parametrize("name", ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"])
+def test_standin_takes_its_corners_window(name, tmp_path):
+    corner = limit_corners()[name]
+    window = netlist.read_sizes(BLOCK)["bias"][name]
+    found = figures(standin_deck(corner["vdd"], corner["temp"], tmp_path), ["low_v", "high_v"], tmp_path)
+    assert found == pytest.approx([window["vcas_offset_min"], window["vcas_offset_max"]], abs=1e-9)
+
+
+@pytest.mark.parametrize("vdd, temp", [
+    # the typical supply at the hot temperature, and a supply between the corners
+    (1.8, 125),
+    (1.75, 27),
+])
+def test_standin_off_the_corners_fails_the_run(vdd, temp, tmp_path):
+    code, log = run_deck(standin_deck(vdd, temp, tmp_path), tmp_path)
+    assert code != 0, log
+    assert re.search(r"(?m)^Error: The operating point could not be simulated", log), log
+    assert not re.search(r"(?m)^\w+\s*=\s*\S+\s*$", log), log
 
 
 def test_core_replica_is_one_segment():

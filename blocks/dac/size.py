@@ -41,13 +41,20 @@ TAU_CORNER = "ss_hot"
 # The com net of the extracted dac_unit of build step 1 carried 11.7 fF of wiring.
 WIRING_FF = 15.0
 
-# The bias block must place vcas within this window above vb at every corner, so the
-# window is as wide as the spread that a replica bias can be expected to show.
+# The search judges rout over one vcas window above vb for every corner, as wide as the
+# spread that a replica bias was expected to show. The chosen unit then gets a window of its
+# own at each corner.
 WINDOW_V = 0.08
 WINDOW_STEP = 0.005
 
-# The bias block's sizes come from its schematic runs at every corner, not from the search. Its shift puts vcas 0.38 V above vb at tt, which
-# centres the shift's spread over the corners on the window, so it must be set again when the window moves.
+# The high end of a corner's window keeps 20 mV of cascode Vds over Vdsat at outp = 0.6 V and
+# rout 10 % over the bound in the sweep model, for the model's error; the confirming runs then
+# hold the schematic to saturation and to the bound itself.
+CASCODE_MARGIN = 0.02
+ROUT_SPARE = 1.1
+
+# The bias block's sizes come from its schematic runs at every corner, not from the search. Its shift puts vcas 0.38 V above vb at tt,
+# and its offset at each corner must lie in that corner's window, so it must be checked again when the windows move.
 BIAS_BRANCH = {"mirror_w": 16.0, "mirror_l": 2.0, "shift_l": 18.78, "shift_segments": 4}
 
 # retimer and clock leaves, um
@@ -517,23 +524,56 @@ def part_areas(source_list, switch_list, leaves):
 
 # vcas window and output resistance
 
-def window(tables, candidate):
-    """The vcas window above vb: its low end keeps the source margin at every corner."""
+def least_offset(corner_tables, candidate):
+    """Least vcas offset above vb at one corner that keeps the source margin, off the step."""
     source, degeneration, cascode = candidate["source"], candidate["degeneration"], candidate["cascode"]
+    fit = corner_tables["resistor"][degeneration["w"]]
+    drop = SEGMENT_CURRENT * (fit["head"] + fit["slope"] * degeneration["l"])
+    device = corner_tables["nfet"][source["l"]]
+    vgs = device.vgs_for(SEGMENT_CURRENT, 0.3, drop, source["w"])
+    node = drop + SOURCE_MARGIN
+    for _ in range(3):
+        node = drop + device.at(vgs, node - drop, drop, source["w"])["vdsat"] + SOURCE_MARGIN
+    cascode_device = corner_tables["nfet"][cascode["l"]]
+    vgs_cascode = cascode_device.vgs_for(UNIT_CURRENT, 0.3, node, cascode["w"] * cascode["nf"])
+    return node + vgs_cascode - (vgs + drop)
+
+
+def window(tables, candidate):
+    """The search's vcas window above vb: its low end keeps the source margin at every corner."""
     low = 0.0
     for corner_tables in tables.values():
-        fit = corner_tables["resistor"][degeneration["w"]]
-        drop = SEGMENT_CURRENT * (fit["head"] + fit["slope"] * degeneration["l"])
-        device = corner_tables["nfet"][source["l"]]
-        vgs = device.vgs_for(SEGMENT_CURRENT, 0.3, drop, source["w"])
-        node = drop + SOURCE_MARGIN
-        for _ in range(3):
-            node = drop + device.at(vgs, node - drop, drop, source["w"])["vdsat"] + SOURCE_MARGIN
-        cascode_device = corner_tables["nfet"][cascode["l"]]
-        vgs_cascode = cascode_device.vgs_for(UNIT_CURRENT, 0.3, node, cascode["w"] * cascode["nf"])
-        low = max(low, node + vgs_cascode - (vgs + drop))
+        low = max(low, least_offset(corner_tables, candidate))
     low = math.ceil(low / WINDOW_STEP) * WINDOW_STEP
     return round(low, 3), round(low + WINDOW_V, 3)
+
+
+def high_end_holds(corner_tables, candidate, offset):
+    point = unit_point(corner_tables, candidate, offset, OUTP_LOW)
+    return (point["cascode_margin"] >= CASCODE_MARGIN
+            and step_rout(corner_tables, candidate, offset) >= ROUT_SPARE * ROUT_MOHM * 1e6)
+
+
+def corner_window(corner_tables, candidate):
+    """One corner's vcas window: the least offset on the step that keeps the source margin, and the
+    largest at which the cascode stays saturated and rout holds at outp = 0.6 V.
+
+    rout rises with the offset while the source segments gain Vds, so the high end is the top of the
+    first run of offsets that hold, which may start above the low end.
+    """
+    low = round(math.ceil(least_offset(corner_tables, candidate) / WINDOW_STEP) * WINDOW_STEP, 3)
+    high = None
+    steps = 0
+    while low + steps * WINDOW_STEP < corner_tables["vdd"]:
+        offset = round(low + steps * WINDOW_STEP, 3)
+        if high_end_holds(corner_tables, candidate, offset):
+            high = offset
+        elif high is not None:
+            return low, high
+        steps += 1
+    if high is None:
+        raise SizingError(f"no offset from {low:.3f} V up keeps the cascode margin and rout")
+    raise SizingError("the unit keeps its cascode margin and rout up to vdd above vb")
 
 
 def step_rout(tables, candidate, offset):
@@ -644,7 +684,7 @@ def report(kept, fallen, out):
         out(f"  kept: {describe(record['candidate'])}: area {figures['area_um2']:.0f} um2, "
             f"sigma {figures['sigma_pct']:.3f} %, headroom {figures['headroom_v']:.3f} V, "
             f"tau {figures['tau_ps']:.1f} ps, rout {figures['rout_mohm']:.2f} MOhm, "
-            f"vcas window {record['window'][0]:.3f} to {record['window'][1]:.3f} V above vb{missed}")
+            f"search window {record['window'][0]:.3f} to {record['window'][1]:.3f} V above vb{missed}")
 
 
 def describe(candidate):
@@ -657,7 +697,7 @@ def describe(candidate):
 # confirming simulation
 
 def confirm_deck(corner, candidate, ends):
-    sizes = sizing_table(candidate, ends)
+    sizes = sizing_table(candidate)
     cells = "".join(netlist.render(BLOCK, cell, sizes) for cell in ("current_cell", "switch_pair", "dac_unit"))
     source, degeneration, cascode = candidate["source"], candidate["degeneration"], candidate["cascode"]
     resistor = sky130a.model("res_high_po", degeneration["w"])
@@ -707,34 +747,80 @@ CONFIRM_FIGURES = [f"{figure}_{end}" for end in ("low", "high")
                    for figure in ("current", "source_margin", "cascode_margin", "stack", "rout")]
 
 
-def confirm(corners, candidate, ends, folder, jobs):
-    """Schematic runs of the unit at every corner and both ends of the window."""
+def confirm(corners, candidate, windows, folder, jobs):
+    """Schematic runs of the unit at each corner and both ends of that corner's window."""
     def one(name):
         corner = dict(corners[name], name=name)
-        log = spice.run(confirm_deck(corner, candidate, ends), Path(folder) / name)
+        log = spice.run(confirm_deck(corner, candidate, windows[name]), Path(folder) / name)
         return name, spice.values(log, CONFIRM_FIGURES, f"the confirming run at {name}")
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return dict(pool.map(one, corners))
 
 
+def margin_shift(margin_mv):
+    """How far the low end moves up for a simulated source margin short of the bound, on the step."""
+    return math.ceil((SOURCE_MARGIN * 1e3 - margin_mv) / (WINDOW_STEP * 1e3)) * WINDOW_STEP
+
+
+def show_confirmed(name, figures, out):
+    out(f"  confirm {name}: " + ", ".join(f"{key} {value:.4g}" for key, value in figures.items()))
+
+
 def confirmed(corners, record, folder, jobs, out=print):
     """Confirming runs of a kept candidate; the window moves up where the simulated source margin falls short."""
-    results = confirm(corners, record["candidate"], record["window"], folder, jobs)
+    results = confirm(corners, record["candidate"], {name: record["window"] for name in corners}, folder, jobs)
     least = min(figures["source_margin_low"] for figures in results.values())
     if least < SOURCE_MARGIN * 1e3:
-        shift = math.ceil((SOURCE_MARGIN * 1e3 - least) / (WINDOW_STEP * 1e3)) * WINDOW_STEP
+        shift = margin_shift(least)
         record["window"] = tuple(round(end + shift, 3) for end in record["window"])
         out(f"  simulated source margin {least:.1f} mV: window moved up {shift * 1e3:.0f} mV")
-        results = confirm(corners, record["candidate"], record["window"], folder, jobs)
+        results = confirm(corners, record["candidate"], {name: record["window"] for name in corners}, folder, jobs)
     for name, figures in results.items():
-        out(f"  confirm {name}: " + ", ".join(f"{key} {value:.4g}" for key, value in figures.items()))
+        show_confirmed(name, figures, out)
     record["confirmed"] = results
     return results
 
 
+def corner_windows(corners, tables, candidate, folder, jobs, out=print):
+    """Each corner's own window for the chosen unit, confirmed by schematic runs at both ends.
+
+    As in confirmed(), a low end whose simulated source margin falls short moves up; a high end at
+    which the simulated cascode leaves saturation or rout falls under the bound moves down a step.
+    """
+    windows = {name: corner_window(tables[name], candidate) for name in corners}
+    results, pending = {}, dict(corners)
+    while pending:
+        results.update(confirm(pending, candidate, windows, folder, jobs))
+        moved = {}
+        for name in pending:
+            figures = results[name]
+            low, high = windows[name]
+            if figures["source_margin_low"] < SOURCE_MARGIN * 1e3:
+                low = round(low + margin_shift(figures["source_margin_low"]), 3)
+            if figures["cascode_margin_high"] < 0 or figures["rout_high"] < ROUT_MOHM * 1e3:
+                high = round(high - WINDOW_STEP, 3)
+            if (low, high) == windows[name]:
+                continue
+            if low > high:
+                raise SizingError(f"no vcas window is left at {name}")
+            out(f"  {name}: the simulated margins move the window to {low:.3f} to {high:.3f} V")
+            windows[name] = (low, high)
+            moved[name] = corners[name]
+        pending = moved
+
+    for name in corners:
+        low, high = windows[name]
+        out(f"  vcas window at {name}: {low:.3f} to {high:.3f} V above vb")
+        show_confirmed(name, results[name], out)
+    reasons = window_reasons(results)
+    if reasons:
+        raise SizingError("the corner windows fail in simulation: " + "; ".join(reasons))
+    return windows, results
+
+
 def sigma_deck(candidate, ends, models, count, seed):
-    sizes = sizing_table(candidate, ends)
+    sizes = sizing_table(candidate)
     cells = "".join(netlist.render(BLOCK, cell, sizes) for cell in ("current_cell", "switch_pair", "dac_unit"))
     source, degeneration, cascode = candidate["source"], candidate["degeneration"], candidate["cascode"]
     resistor = sky130a.model("res_high_po", degeneration["w"])
@@ -775,6 +861,15 @@ def measured_sigma(candidate, ends, folder, count=SIGMA_UNITS, seed=1):
         return dict(pool.map(one, MODEL_SETS))
 
 
+def window_reasons(results):
+    """confirm_reasons, and a cascode that leaves saturation at the high end."""
+    reasons = confirm_reasons(results)
+    for name, figures in results.items():
+        if figures["cascode_margin_high"] < 0:
+            reasons.append(f"simulated cascode margin {figures['cascode_margin_high']:.1f} mV at {name}, high end")
+    return reasons
+
+
 def confirm_reasons(results):
     reasons = []
     for name, figures in results.items():
@@ -790,11 +885,19 @@ def confirm_reasons(results):
 
 # sizing file
 
-def sizing_table(candidate, ends, predicted=None):
+def bias_table(corners, windows):
+    """Each corner's window, with the supply and temperature by which a testbench knows the corner."""
+    return {name: {"vdd": corners[name]["vdd"], "temp": corners[name]["temp"],
+                   "vcas_offset_min": windows[name][0], "vcas_offset_max": windows[name][1]}
+            for name in corners}
+
+
+def sizing_table(candidate, bias=None, predicted=None):
     table = {"unit_current": UNIT_CURRENT, "segments": SEGMENTS}
     for key in ("source", "degeneration", "cascode", "switch"):
         table[key] = dict(candidate[key])
-    table["bias"] = {"vcas_offset_min": ends[0], "vcas_offset_max": ends[1]}
+    if bias:
+        table["bias"] = bias
     if predicted:
         table["predicted"] = predicted
     table["bias_branch"] = dict(BIAS_BRANCH)
@@ -818,8 +921,14 @@ def write_sizing(path, table):
     scalars = [(key, value) for key, value in table.items() if not isinstance(value, dict)]
     lines += [f"{key} = {_value(value)}" for key, value in scalars]
     for key, value in table.items():
-        if isinstance(value, dict):
-            lines += ["", f"[{key}]"] + [f"{name} = {_value(item)}" for name, item in value.items()]
+        if not isinstance(value, dict):
+            continue
+        if value and all(isinstance(item, dict) for item in value.values()):
+            sections = [(f"{key}.{name}", item) for name, item in value.items()]
+        else:
+            sections = [(key, value)]
+        for name, section in sections:
+            lines += ["", f"[{name}]"] + [f"{item} = {_value(number)}" for item, number in section.items()]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -880,7 +989,10 @@ def main(argv=None):
             break
         else:
             raise SizingError("no kept candidate passed the confirming runs")
-        measured = measured_sigma(record["candidate"], record["window"], build / "sigma")
+        print(f"each corner's vcas window: low end for {SOURCE_MARGIN * 1e3:.0f} mV of source margin, high end "
+              f"for {CASCODE_MARGIN * 1e3:.0f} mV of cascode margin and {ROUT_SPARE * ROUT_MOHM:g} MOhm at outp = {OUTP_LOW} V")
+        windows, checked = corner_windows(corners, tables, record["candidate"], build / "windows", args.jobs)
+        measured = measured_sigma(record["candidate"], windows["tt"], build / "sigma")
         for models in MODEL_SETS:
             print(f"  unit sigma, {SIGMA_UNITS} units on one bias at tt under the {models} models: "
                   f"{measured[models]:.3f} % (predicted {record['sigma'][models]:.3f} %)")
@@ -902,12 +1014,13 @@ def main(argv=None):
     if record["reasons"]:
         predicted["misses"] = "; ".join(record["reasons"])
         print(f"the chosen point misses: {predicted['misses']}")
-    summary = {"candidate": record["candidate"], "window": record["window"], "predicted": predicted,
+    summary = {"candidate": record["candidate"], "window": record["window"], "windows": windows,
+               "windows_confirmed": checked, "predicted": predicted,
                "details": record["details"], "switch_ms": record["switch_ms"], "rout_at": record["rout_at"],
                "confirmed": record["confirmed"], "measured_sigma_pct": measured, "compared": compared,
                "coefficients": with_string_keys(coefficients)}
     (build / "report.json").write_text(json.dumps(summary, indent=1) + "\n")
-    write_sizing(args.output, sizing_table(record["candidate"], record["window"], predicted))
+    write_sizing(args.output, sizing_table(record["candidate"], bias_table(corners, windows), predicted))
     print(f"chosen: {describe(record['candidate'])}; written to {args.output}")
     return 0
 

@@ -45,7 +45,12 @@ foreach high 0 1
   * run time. reset drops the save list, so it is given again at each end.
   alterparam bias_standin high=$high
   reset
-  save v(outp) i(vout)
+  save v(outp) i(vout) v(vb) v(vcas)
+
+  * the end of the corner's window, every unit on outn
+  op
+  let vcas_offset_v = v(vcas) - v(vb)
+  print vcas_offset_v
 
   * The unit number is braced before [pwl], where a bare $unit would read the bracket as its index.
   foreach unit 1 2 3

@@ -8,7 +8,7 @@ dac_core on the bias stand-in: each unit current against the mean of the three
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* bias stand-in, vcas at the low end of the window
+* bias stand-in, vcas at the low end of the corner's window
 iref vdd vb 10u
 xstandin vb vcas rep vss bias_standin high=0
 
