@@ -3,7 +3,7 @@ Testbenches
 
 Every testbench is a plain ngspice deck with a title line under ``blocks/BLOCK/benches/``. signoff runs it on the extracted netlist of the block at each corner of the locked specification, and judges each figure the deck prints. Its run folders have no ``.spiceinit``, so every deck sets ``num_threads=1`` in its control section before the first analysis. Each measurement (settling, crossing, spread, averaging) lives in an include file that a test deck also runs on piecewise-linear waveforms with known answers.
 
-Only the DAC core and retiming testbenches are built. The DAC testbenches come with build step 3 of the architecture (Build order), and the bandgap testbenches with build step 6.
+The testbenches of the DAC core, the bias block, the latch row and the joined cells are built, and of the DAC top the step testbench. The levels, rout and toggle testbenches of the DAC come with build step 3 of the architecture (Build order), the model and loop testbenches with build step 4, and the bandgap testbenches with build step 6.
 
 DAC core
 --------
@@ -361,6 +361,8 @@ The final value is the mean over 1.6 to 1.95 ns after the edge, and the search r
 
 One run simulates 17.05 ns, 8.5 periods of the clock. At tt, on the committed latch row, ngspice's analysis took 11.2 to 13.6 s of one core in three runs alone (``signoff sim signoff/dac.toml cells_step --corner tt --out build/mine/cs_tt`` in the work tree at commit c42e631, the first with a comment of the retimer's schematic not yet written) and 15.5 s in the whole ``signoff run`` of the same tree, where every bench and sample ran beside it. One simulated period of the joined cells therefore costs 1.3 to 1.8 s of one core. The previous latch row (commit ca6a9a8) took 15.6 s with the five corners run side by side and 20.5 s in the whole ``signoff run``, 1.8 to 2.4 s a period, and review row 22 assumed 1 to 2 s for the whole DAC top.
 
+After the transient the deck names the nodes it probes (``step_swp`` and ``step_swn``, the gate nets less their unit number, and ``step_vb`` and ``step_vcas``) and includes ``step.inc``, which makes every measurement above and prints the figures. The DAC's step testbench includes the same file. ``step.inc`` ends the run when a name is not set, and clears each measurement's inputs before it sets them, so that a probe that names no node cannot leave the previous unit's vector in place.
+
 The three cells are drawn alike, and the bias of a settled DAC barely moves, so ``spread_ps`` and the two departures can read a few femtoseconds or microvolts. The bench entry in ``signoff/dac.toml`` therefore lists them in ``as_printed``.
 
 ``departure.inc`` takes ``departure_t``, ``departure_v``, ``departure_at`` and the later ``departure_ref``, and returns ``departure_mv``, the difference between the node's values at the two instants without its sign, each placed by linear interpolation. Besides the common checks, it ends the run on an instant given as more than one value, an instant outside the run, or a settled instant that does not follow the departure.
@@ -390,6 +392,8 @@ The testbench also runs whole on ``tests/cases/benches/cells_ideal.sp``. Its ret
      - 0.45 mV and 0.8 mV, against 0.3 mV and 0.2 mV at the other change
 
 The ideal cells run twice, with the larger spread and the larger vcas move at the rising change and then at the falling one, and the larger vb move at the other. The test also reads the deck back. The cells must take the ports of ``signoff/dac.toml`` with iref on the core's vb, each load must return to node 0 through its meter, ``.ic`` must set the hold nodes to code 0, t must follow the code sequence with its setup and hold times, and one thread must be set before the transient.
+
+The step testbench runs whole on ``tests/cases/benches/dac_ideal.sp``, the same ideal cells wired as ``dac`` by its schematic, in two cases that mirror each other: the settling times differ by direction, the latest crossing falls on unit 3 at one change and on unit 2 at the other, and the larger spread (35 ps against 15 ps), vb move and vcas move each fall on a different change in each case. Every figure must come out at its set value. A gate probe or a vcas probe that names no node, a probe name left unset, and an ideal top whose unit 3 lacks its swn each end the run with the include's error and no figure. The test also reads the deck back, as for ``cells_step``, and checks each ``.ic`` and probe name against the nets of the rendered schematic.
 
 DAC
 ---
@@ -456,7 +460,7 @@ Testbenches
      - ``outp_kohm``, ``outn_kohm``, ``unit1_kohm`` to ``unit3_kohm``
      - ``rout_outp``, ``rout_outn``, ``rout_cascode_unit1`` to ``rout_cascode_unit3``
    * - step
-     - Codes 0, 3, 0.
+     - Codes 0, 3, 0, each taken at three rising edges, on the extracted ``dac`` (``blocks/dac/benches/step.sp``), with the stimulus, loads, ``.ic``, integration method and step of ``cells_step`` and its measurement ``step.inc``. The hold nodes are named through the top's schematic (``xdac.xretiming.xretimer1.hp``), the gates as ``xdac.swp1`` and the bias nodes as iref and ``xdac.vcas``. It also prints ``crossing_rise_ps``, ``crossing_fall_ps`` and the two departures, which no row judges.
      - ``settle_rise_ps``, ``settle_fall_ps``, ``spread_ps``
      - ``settle_rise``, ``settle_fall``, ``switching_spread``, ``switching_spread_mc``
    * - toggle

@@ -33,20 +33,24 @@ The offset is a current times a resistance, so it follows the sheet resistance o
 Layout
 ------
 
-The block is drawn by ``javor.primitives.rows`` from its schematic's devices (``BIAS_ROWS`` in ``blocks/dac/layout.py``). The nfets and the resistors lie in two rows inside one P+ ring, facing each other across the ring's inner channel: the copy, its degeneration, the cascode and two shift segments below, the level path and the other two segments above. The shift's segments alternate their bottom contacts so that they join on both sides of the rows. The two pfets of the mirror lie in an N+ ring above. iref, vcas and rep leave at the bottom edge on met3. Each column of the rows is as wide as its widest device in any row, so the 16 um pfets keep one finger each: two fingers would halve their ring's height and widen two columns over the whole height of the block.
+The block is drawn by ``javor.primitives.rows`` from its schematic's devices in two rings side by side (``BIAS_ROWS`` and ``BIAS_MIRROR_ROWS`` in ``blocks/dac/layout.py``), so that it is no taller than its longest resistor and fits in the DAC's column under the core. The nfets and the resistors lie in one row inside a P+ ring: the copy, its degeneration, the cascode, the four shift segments, the level cascode, the level degeneration and the level segment. The shift's segments alternate their bottom contacts so that they join on both sides of the row. The two pfets of the mirror lie in an N+ ring to the right, its well a group gap (0.6 um) clear of the P+ ring. The two rings join mirror and vcas on two met2 tracks over their tops, and iref, vcas and rep leave at the top edge on met3, towards the core.
+
+The block measures 34.1 by 29.7 um, 1,013 um2 against the 700 um2 of the stretch row ``bias_area``, which it misses. Its height is the 18.78 um shift segments with their heads, the two channels and the ring, and its width is ten columns of the P+ ring, each as wide as its device plus a 0.9 um lane, and the mirror's ring. The resistors alone are 106.8 um of 0.69 um bar. An estimate by reasoning, not drawn, puts a layout with every resistor split into segments of 8 to 9.4 um, the nfets in two fingers and the P+ ring in two rows at about 920 um2, so 700 um2 needs a denser placement of the resistors than the rows give, such as the core's interdigitated resistor row, and no such attempt was made. The previous layout, with the mirror's ring over the P+ ring of two rows, measured 15.4 by 72.0 um (1,111 um2) and did not fit under the core.
 
 Figures after extraction
 ------------------------
 
-The figures come from ``signoff run signoff/dac.toml`` in the work tree at commit 69677bf, on the extracted ``dac_bias`` and ``dac_core``, read from ``build/signoff/dac/spec/values.csv``. The testbench is described in ``doc/benches.rst``. Without mismatch the three units are alike at DC, and they print the same figures to the last digit, so the table gives one value for each.
+The figures come from ``signoff run signoff/dac.toml`` in the work tree at commit 5917ebc, on the extracted ``dac_bias`` of the two-ring layout and ``dac_core``, read from ``build/signoff/dac/spec/values.csv``. The testbench is described in ``doc/benches.rst``. Without mismatch the three units are alike at DC, and they print the same figures to the last digit, so the table gives one value for each. The testbench prints the offset, and its post script (``blocks/dac/benches/vcas_margin.py``) sets it against the corner's window of ``sizing.toml`` and prints the margin to the nearer end, which is the low end at every corner except ss_hot. The offset column is that end plus or less the margin.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 14 16 14 14 14 14
+   :widths: 10 11 10 12 11 11 11 12 12
 
    * - Corner
      - vb_v (0.6 to 1.2)
-     - vcas_offset_v (0.345 to 0.425)
+     - vcas offset, V
+     - window, V
+     - vcas_margin_mv (0 or more)
      - unit_ua (98 to 102)
      - margin_mv (50 or more)
      - cascode_mv (0 or more)
@@ -54,6 +58,8 @@ The figures come from ``signoff run signoff/dac.toml`` in the work tree at commi
    * - tt
      - 0.734
      - 0.379
+     - 0.290 to 0.545
+     - 89.4
      - 100.1
      - 127.8
      - 157.8
@@ -61,20 +67,26 @@ The figures come from ``signoff run signoff/dac.toml`` in the work tree at commi
    * - ss_cold
      - 0.799
      - 0.404
+     - 0.260 to 0.555
+     - 144.0
      - 100.1
      - 176.1
      - 144.6
      - 20.0
    * - ss_hot
      - 0.714
-     - **0.447**
+     - 0.447
+     - 0.345 to 0.485
+     - 37.9
      - 100.1
      - 134.8
      - 55.6
      - 20.2
    * - ff_cold
      - 0.745
-     - **0.323**
+     - 0.323
+     - 0.250 to 0.585
+     - 73.3
      - 100.1
      - 113.3
      - 239.7
@@ -82,9 +94,11 @@ The figures come from ``signoff run signoff/dac.toml`` in the work tree at commi
    * - ff_hot
      - 0.657
      - 0.359
+     - 0.340 to 0.520
+     - 19.3
      - 100.1
      - 69.0
      - 157.1
      - 20.6
 
-Every row of the block was met except the vcas window at ss_hot and ff_cold, for the reason given above. Against each corner's own window, ``signoff sim signoff/dac.toml bias`` on the extracted block, whose offsets are those of the table, gives a ``vcas_margin_mv`` of 89.4 (tt), 144.0 (ss_cold), 37.9 (ss_hot), 73.3 (ff_cold) and 19.3 mV (ff_hot), the nearer end being the low end except at ss_hot, so the row is met at every corner. The block measures 15.4 by 72.0 um, 1,111 um2 against the bias block's 500 um2 budget line, because its 16 um devices are one finger each and its six resistors are 16 to 19 um long. The 30-sample mismatch of the offset was not run in signoff; a schematic run at tt gave a sigma of 6.8 mV.
+Every row of the block was met at every corner. The offsets and the other figures agree with those of the previous layout (commit 69677bf) to the digits shown. The 30-sample mismatch of the offset was not run in signoff; a schematic run at tt gave a sigma of 6.8 mV.

@@ -50,7 +50,7 @@ The 33 degeneration bars are one ``res_high_po`` leaf of 33 bars, drawn by the g
 
 A unit's ten segments share one source node with its ten resistors in parallel, where the current cell gives each segment its own resistor. The two are the same to first order in current, output resistance and mismatch, and the shared node needs one wire a unit between the array and the resistor row.
 
-Each unit's cascode sits over the array with its drain stripe over the unit's drain line, and its switch pair beside it with the com via level with the cascode's drain strap, so that one met2 strap joins them. vcas runs on met2 across the three cascodes' gate bars. outp and outn rise from the switch straps on met3 to two met2 buses over the switches.
+Each unit's cascode sits over the array with its drain stripe over the unit's drain line, and its switch pair beside it with the com via level with the cascode's drain strap, so that one met2 strap joins them. vcas runs on met2 across the three cascodes' gate bars. outp and outn rise from the switch straps on met3 to two met2 buses over the switches. The DAC top draws the core without the two buses and joins the risers by its own output trees (``doc/dac.rst``).
 
 Wiring
 ------
@@ -69,38 +69,46 @@ The fault entry ``centroid_swap`` applies ``tests/faults/centroid_swap.patch``, 
 Figures after extraction
 ------------------------
 
-The figures come from the ``signoff run signoff/dac.toml`` of ``.ci/run`` on a fresh clone of commit 6226ffd, read from ``build/signoff/dac/spec/values.csv`` and the sample logs under ``build/signoff/dac/spec/core_mismatch/``. The run on commit b96a5aa, before the checker and the ring ties were last changed, gave the same figures. The testbenches are described in ``doc/benches.rst``. The three units gave the same current, output resistance and settling time within 0.01 uA, 0.01 kOhm and 0.1 ps at every corner.
+The figures come from ``signoff run signoff/dac.toml`` in the work tree at commit 5917ebc, with vcas at both ends of each corner's own window (``doc/sizing.rst``), read from ``build/signoff/dac/spec/values.csv``. The testbenches are described in ``doc/benches.rst``. The three units gave the same current, output resistance and settling time within 0.01 uA, 0.01 kOhm and 0.1 ps at every corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 26 27 27
+   :widths: 16 20 24 20 20
 
    * - Corner
-     - unit_ua (high end, low end of the window)
+     - vcas window, V above vb
+     - unit_ua (low end, high end)
      - rout_kohm (least, 2000 or more)
      - settle_ps (largest, 120 or less)
    * - tt
-     - 100.11, 100.19
-     - 5878
-     - 77.3
+     - 0.290, 0.545
+     - 100.40, 100.08
+     - 3355
+     - 77.6
    * - ss_cold
-     - 100.11, 100.16
-     - 9585
-     - 109.0
+     - 0.260, 0.555
+     - 100.45, 100.09
+     - 4413
+     - 111.9
    * - ss_hot
-     - 100.16, 100.39
+     - 0.345, 0.485
+     - 100.39, 100.11
      - 2501
-     - 111.7
+     - 112.8
    * - ff_cold
-     - 100.11, 100.15
-     - 8131
-     - 41.4
+     - 0.250, 0.585
+     - 100.44, 100.09
+     - 3451
+     - 41.5
    * - ff_hot
-     - 100.12, 100.27
-     - 2479
-     - 51.3
+     - 0.340, 0.520
+     - 100.29, 100.08
+     - 2332
+     - 51.4
 
-Over 30 samples at tt the units' errors from the mean of the three have standard deviations of 0.218, 0.196 and 0.177 % and means of -0.053, -0.005 and 0.058 %, which gives 3 sigma about the mean of 0.71, 0.59 and 0.59 % against 1.05 %. Their rms, 0.198 %, lies 9 % under the 0.217 % that the sizing script predicts under the combined models that signoff simulates, and inside the band of a 30-sample estimate (0.74 to 1.26 times the true sigma). The prediction of 0.347 % under ``tt_mm`` cannot be checked in signoff, which runs the combined models only.
+Before the windows were given for each corner, the run of ``.ci/run`` on a fresh clone of commit 6226ffd put vcas at 0.345 and 0.425 V at every corner and gave a least rout of 2479 kOhm (ff_hot) and a largest settling time of 111.7 ps (ss_hot). The low end now lies under 0.345 V at every corner but ss_hot, where the source still keeps its 50 mV of margin, and the high end above 0.425 V, where the cascode keeps 20 mV of Vds over Vdsat in the sizing model. The least rout, 2332 kOhm at ff_hot, comes at the corner's low end.
+
+Over 30 samples at tt, with vcas at the low end of the tt window, the run at commit 5917ebc gave 3 sigma about the mean of 0.70, 0.59 and 0.59 % for the three units against 1.05 % (the sample logs were not kept). The run at commit 6226ffd, with vcas at 0.345 V, gave standard deviations of 0.218, 0.196 and 0.177 % and means of -0.053, -0.005 and 0.058 %, which gives 3 sigma about the mean of 0.71, 0.59 and 0.59 %. Their rms, 0.198 %, lies 9 % under the 0.217 % that the sizing script predicts under the combined models that signoff simulates, and inside the band of a 30-sample estimate (0.74 to 1.26 times the true sigma). The prediction of 0.347 % under ``tt_mm`` cannot be checked in signoff, which runs the combined models only.
 
 Every row of the core is met except its area. The cell measures 40.4 by 133.1 um, 5,374 um2 against the 4,300 um2 of the ``core_area`` row. The resistor row and the source array with its dummy ring alone would take about 4,520 um2 inside the same guard ring (38.7 by 110.2 um of devices, plus 0.84 um of ring and implant on each side), because a 16 by 1.5 um segment fills a slot of 48.6 um2 and the ring and fillers take 34 of the 65 slots. The row stays unmet at these sizes. Four arrangements were drawn, and only the committed one was signed off.
 

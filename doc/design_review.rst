@@ -3,7 +3,7 @@ Design review
 
 The architecture and the locked specification of javor were read for faults before design work began. Each row below gives a failing case, its severity, the fix and the test or run that covers it. Rows 1 to 8 come from that first reading, rows 9 and 10 from a second reading of the same documents, row 11 records a limit of the locked rows, and rows 12 to 17 were found while the unit cell was built and signed off. Rows 18 to 22 come from a reading of build steps 2 and 3 after the unit cell was signed off, rows 23 to 29 were found while the sizing script, the placers and the resized cells were built, rows 30 to 35 while the DAC core and its placement checker were drawn, and rows 36 to 44 while the retimers, the clock tree, the latch row and the bias block were built. Rows 45 to 51 come from the third review round, the design review of the DAC top, held after the latch row and the bias block were signed off. No limit was eased for any of them.
 
-Where the test or run comes with a later build step (architecture, Build order), the row names that step, and the run has not been made yet. Rows 45 to 51 name the issue that brings it instead. Rows 52 onwards were found while the latch row was redesigned and the ``cells_step`` testbench was built.
+Where the test or run comes with a later build step (architecture, Build order), the row names that step, and the run has not been made yet. Rows 45 to 51 name the issue that brings it instead. Rows 52 to 62 were found while the latch row was redesigned and the ``cells_step`` testbench was built, and rows 63 onwards while the bias block was redrawn and the DAC top and its step testbench were built.
 
 .. list-table::
    :header-rows: 1
@@ -217,8 +217,8 @@ Where the test or run comes with a later build step (architecture, Build order),
    * - 41
      - The vcas window of ``sizing.toml`` is one band (0.345 to 0.425 V) for every corner, while the least offset that keeps 50 mV of source margin runs from about 0.26 V (ff_cold) to 0.36 V (ss_hot). The bias block's offset, a current times a res_high_po resistance, spans 0.323 to 0.447 V over the corners and leaves the window at ff_cold and ss_hot, although the source margin (69 mV or more) and the cascode margin (56 mV or more) hold at every corner.
      - degrades margin
-     - None in this build step. The shift follows the need in direction, and a current that cancels the sheet resistance needs 100 to 190 kOhm and more than 30 uA. The window should be given for each corner by the sizing script, which changes the core's testbenches too.
-     - Row ``bias_vcas_window`` (stretch, missed at two corners), rows ``bias_source_margin`` and ``bias_cascode_margin``, ``doc/bias.rst``.
+     - The sizing script gives each corner its own window, from 50 mV of source margin to 20 mV of cascode margin at outp = 0.6 V, confirmed by schematic runs at both ends (``[bias.tt]`` to ``[bias.ff_hot]`` of ``sizing.toml``). The stand-in bias of the core testbenches picks the corner's window from vdd and the temperature, and ``bias_vcas_window`` judges the margin to the nearer end. The shift itself is unchanged: it follows the need in direction, and a current that cancels the sheet resistance needs 100 to 190 kOhm and more than 30 uA.
+     - Row ``bias_vcas_window``, met at every corner at commit 5917ebc with 19.3 mV (ff_hot) to 144.0 mV, the core's stretch rows at both ends of every window, and the tests of the stand-in and of ``vcas_margin.py``.
    * - 42
      - In the first retimer sizing the master's stacked 0.75 um pfets raised mb at about 13 mV/ps, so at ss_cold m was still high at the edge with t applied 200 ps before it.
      - blocks acceptance at ss_cold
@@ -325,6 +325,46 @@ Where the test or run comes with a later build step (architecture, Build order),
      - none on the design, the record is weaker
      - The committed design's figures all come from ``signoff run`` and from probes on its own run folders. The exploration figures are marked as such in ``doc/retiming.rst``.
      - None.
+   * - 63
+     - The top's gate wiring couples each swp into its unit's cascode source (0.29 to 0.35 fF to cs) and into vcas (0.08 to 0.20 fF), against 0.02 and 0.009 fF in the core drawn alone. At a code step the swing of swp moves vcas by about 4.5 mV at tt, which recovers over some 10 ns, and with it the cs nodes and vb, so the output current keeps a tail of 3 to 4 uA near the 6 uA band. Settling takes 310.9 and 268.9 ps at tt and 384.6 and 345.4 ps at ss_hot on the extracted ``dac``, against 285.7 and 274.6 ps and 363.8 and 349.7 ps on the joined cells. Removing the twelve gate-to-bias coupling capacitors from the extracted netlist gave 287.5 and 280.0 ps at tt and 367.8 and 355.6 ps at ss_hot, and vcas moved by 0.02 mV.
+     - degrades margin, 15 ps under the locked 400 ps at ss_hot
+     - None kept. Cutting windows of wire from a flat copy of the layout and extracting it again put three quarters of the coupling to cs on the met2 jog where it crosses the cascode's cs stripes and vcas gates (fringe, about 0.23 fF), and most of the coupling to vcas on the met3 risers of units 2 and 3, which cross the vcas bus. Four other routes were drawn and extracted: swp over the output trees on met4 and down on the pair's right (0.05 to 0.19 fF to vcas, 325.5 ps rising at tt), across the cascode between its two straps and down between the cascode and the pair (0.32 to 0.34 fF to cs), under the source strap to a met1 stub below its bar (0.29 to 0.36 fF to cs), and under the cascode on met1 and up to the bar on the pair's right (0.08 to 0.11 fF to cs, 0.08 to 0.19 fF to vcas, 1.1 fF more on swp). The last rose to 350.6 ps at tt and 401.4 ps at ss_hot, over the locked 400 ps, so none was better than the committed route.
+     - Rows ``settle_rise`` and ``settle_fall`` at every corner, and the probes on copies of the step testbench's run folders (``doc/dac.rst``).
+   * - 64
+     - ``dac_settle_rise`` misses its 350 ps stretch row at ss_cold (350.5 ps) and ss_hot (384.6 ps). The joined cells already missed it at ss_hot (363.8 ps, row 60), and the top's wiring adds 21 ps there (row 63).
+     - degrades margin
+     - None in this build step.
+     - Stretch rows ``dac_settle_rise`` and ``dac_settle_fall``.
+   * - 65
+     - The bias block takes 1,013 um2 against the 700 um2 of its stretch row. Its resistors are 106.8 um of 0.69 um bar in segments of 15.9 and 18.8 um, and the rows give each column a 0.9 um lane.
+     - none on the locked rows, the DAC meets its 9,000 um2 stretch row
+     - None in this build step. Shorter resistor segments need a sizing change and more columns, about 920 um2 by an estimate that was not drawn, so 700 um2 needs a denser resistor placement than the rows give.
+     - Stretch row ``bias_area``.
+   * - 66
+     - A via3 pad 320 nm wide on a met3 line of 330 nm with a via2 pad beside it left 5 nm notches, which Magic and KLayout read as met3 spacing errors next to the core's neighbouring lines.
+     - breaks the flow
+     - The via3's met3 pad is as wide as the via2's (330 nm), and the via3 on a core line is stacked on the line's end via2.
+     - drc on ``dac`` in ``signoff run``.
+   * - 67
+     - The bias block's mirror ring placed one lane from the P+ ring put its well over the P+ tap, which shorted vdd to vss through the well and failed lvs on ``dac_bias`` and ``dac``.
+     - breaks the flow
+     - The mirror's well lies a group gap (0.6 um) clear of the P+ ring's tap.
+     - lvs and drc on ``dac_bias`` and ``dac`` in ``signoff run``.
+   * - 68
+     - With ``parasitics = "rc"`` the extracted ``dac`` holds 25,383 resistors, and one transient time point costs about 0.58 s of one core against about 3 ms with capacitance only. The step testbench did not end within signoff's 30 minutes at tt.
+     - none on the design, the rc figures are not signed off
+     - Sign-off keeps capacitance only. The rc figures come from runs of the same decks outside signoff (``doc/dac.rst``).
+     - The cost runs of ``doc/dac.rst``.
+   * - 69
+     - On the schematic netlists at tt, the step testbench read settling times of about 1,190 and 1,215 ps, because the output current dips by about 3.6 uA just after the falling clock edge at 8 ns, against a 6 uA band. On the extracted ``dac`` at tt the differential current stays within 1.5 uA of its final value from 7.6 to 8.6 ns, across the falling edge, and its clk-high and clk-low means from 9 to 11 ns differ by 0.05 uA (a probe on a copy of the run folder of ``signoff sim signoff/dac.toml step --corner tt`` at commit c7e50f0).
+     - unknown, a schematic figure only
+     - None. The cause was not traced.
+     - The schematic runs of build step 4 (``brief:dac:schematic_runs``).
+   * - 70
+     - A stand-in bias run at a vdd and temperature that match no corner sets vcas to 0 / 0, and ngspice fails with its generic message that the operating point could not be simulated, which does not name the cause.
+     - none, the run fails as it must
+     - None.
+     - ``tests/test_benches.py`` (a pair off the corners must fail the run).
 
 Open questions
 --------------

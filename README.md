@@ -24,14 +24,15 @@ The Python packages are pinned in `pyproject.toml`. laygo2 0.6.9 is taken from P
 | `make test` | runs pytest on the library, its checkers and measurements |
 | `make check-placement` | reads the built `dac_core` through Magic's extraction and fails unless each unit's source segments, and the replica's, are centred on the array with a neighbour on each side |
 | `make step-check` | runs the retiming testbench at tt and ss_cold with its 5 ps maximum step and with a 1 ps step, and fails unless the figures agree within 0.5 ps and 1 mV (not part of CI; it fails today on the crossing levels, which the 5 ps step reads 4 to 6 mV low, see `doc/retiming.rst`) |
+| `make picture` | renders the layout picture of `doc/dac.rst` from `build/gds/dac.gds` into the committed `doc/dac_layout.png` (run `make layouts` first) |
 | `make sizing` | reruns the DAC sizing script, which rewrites the committed `blocks/dac/sizing.toml` (about 10 minutes on 8 cores, not part of CI) |
 
 ## Repository layout
 
 | path | contents |
 |---|---|
-| `javor/` | the library: leaf devices, sky130A grids (`tech/`), laygo2 primitives (`primitives/`), placers, the placement checker (`checks/`), ngspice runs and mismatch fits, and the Tcl scripts that Magic runs (`tcl/`) |
-| `blocks/NAME/` | the block's layout assembly (`layout.py`), schematic templates, sizing script and its generated sizing file, and its testbenches |
+| `javor/` | the library: leaf devices, sky130A rules, layers and grids (`tech/`), drawing helpers and placers, laygo2 primitives (`primitives/`), the placement checker (`checks/`), ngspice runs and mismatch fits, and the Tcl scripts that Magic runs (`tcl/`) |
+| `blocks/NAME/` | the block's layout assembly (`layout.py`), schematic templates, sizing script and its generated sizing file, its testbenches and the script that draws its layout picture |
 | `signoff/` | signoff configurations, the locked limits files and the open-items list |
 | `doc/` | reference documentation, the design review table and the testbench description |
 | `tests/` | pytest cases, their inputs (`cases/`) and the patches of the fault entries (`faults/`) |
