@@ -452,11 +452,11 @@ Testbenches
      - Prints
      - Rows
    * - levels
-     - Codes 0, 1, 2 and 3, each taken at four rising edges. The current is averaged over the last two whole periods and over each half period.
+     - Codes 0, 1, 2 and 3, each held two periods, from ``.ic`` on the hold nodes. The current is averaged over the second whole period of each code and over each of its halves (not built yet).
      - ``unit1_error_pct`` to ``unit3_error_pct``, ``nrz_hold_pct``
      - ``mismatch_unit1`` to ``mismatch_unit3``, ``nrz_hold``
    * - rout
-     - Code 3 with outp driven from 0.6 to 1.2 V in 0.1 V steps and outn held at 0.9 V, then code 0 with the two outputs exchanged. Then each unit alone on outp (t = 001, 010, 100). Each step is held four periods and averaged over whole periods, at reltol 1e-5.
+     - clk held low, t static and the hold stage set by ``.ic`` to code 3 with outp driven from 0.6 to 1.2 V in 0.1 V steps and outn held at 0.9 V, then code 0 with the two outputs exchanged, then each unit alone on outp (t = 001, 010, 100). Each step is held 300 ns and read over its last 20 ns, with no maximum time step, at reltol 1e-5 (not built yet).
      - ``outp_kohm``, ``outn_kohm``, ``unit1_kohm`` to ``unit3_kohm``
      - ``rout_outp``, ``rout_outn``, ``rout_cascode_unit1`` to ``rout_cascode_unit3``
    * - step
@@ -464,7 +464,7 @@ Testbenches
      - ``settle_rise_ps``, ``settle_fall_ps``, ``spread_ps``
      - ``settle_rise``, ``settle_fall``, ``switching_spread``, ``switching_spread_mc``
    * - toggle
-     - Codes 0 and 3 alternating for 40 periods, mean over the last 32.
+     - Codes 0 and 3 alternating for 10 periods, mean over the last 8 whole periods (not built yet).
      - ``supply_ma``
      - ``supply_current``
    * - model
