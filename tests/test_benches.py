@@ -669,6 +669,18 @@ def cell_ports(name):
     return next(cell["ports"] for cell in cells if cell["name"] == name).split()
 
 
+def assert_supplies_and_loads(deck):
+    """Ideal supplies and reference, and each load returned to node 0 with a meter between it and the pin."""
+    assert re.search(r"(?m)^vsupply vdd 0 \{vdd\}$", deck)
+    assert re.search(r"(?m)^vground vss 0 0$", deck)
+    assert re.search(r"(?m)^iref vdd iref 10u$", deck)
+    for side in "pn":
+        assert re.search(rf"(?m)^vpin{side} load{side} out{side} 0$", deck)
+        assert re.search(rf"(?m)^rload{side} load{side} source{side} 50$", deck)
+        assert re.search(rf"(?m)^vsource{side} source{side} 0 0\.9$", deck)
+        assert re.search(rf"(?m)^cload{side} load{side} 0 100f$", deck)
+
+
 def test_cells_step_wires_the_cells_as_the_dac():
     deck = (BENCHES / "cells_step.sp").read_text()
     circuit, control = deck.split(".control")
@@ -681,16 +693,7 @@ def test_cells_step_wires_the_cells_as_the_dac():
     assert instances["dac_bias"] == cell_ports("dac_bias")
     assert not re.search(r"(?im)^[xm]\S*\s.*\b[wl]\s*=", deck)
 
-    assert re.search(r"(?m)^vsupply vdd 0 \{vdd\}$", deck)
-    assert re.search(r"(?m)^vground vss 0 0$", deck)
-    assert re.search(r"(?m)^iref vdd iref 10u$", deck)
-
-    # each load returned to node 0, with a meter between it and the pin
-    for side in "pn":
-        assert re.search(rf"(?m)^vpin{side} load{side} out{side} 0$", deck)
-        assert re.search(rf"(?m)^rload{side} load{side} source{side} 50$", deck)
-        assert re.search(rf"(?m)^vsource{side} source{side} 0 0\.9$", deck)
-        assert re.search(rf"(?m)^cload{side} load{side} 0 100f$", deck)
+    assert_supplies_and_loads(deck)
 
     # every unit on outn, the first code
     hold = [f"v(xretiming.xretimer{k}.hp)={{vdd}} v(xretiming.xretimer{k}.hn)=0" for k in (1, 2, 3)]
@@ -775,16 +778,7 @@ def test_step_wires_the_dac():
     assert netlist.subcircuit(netlist.render(BLOCK, "dac"), "dac")[0] == "vdd vss clk t0 t1 t2 iref outp outn".split()
     assert not re.search(r"(?im)^[xm]\S*\s.*\b[wl]\s*=", deck)
 
-    assert re.search(r"(?m)^vsupply vdd 0 \{vdd\}$", deck)
-    assert re.search(r"(?m)^vground vss 0 0$", deck)
-    assert re.search(r"(?m)^iref vdd iref 10u$", deck)
-
-    # each load returned to node 0, with a meter between it and the pin
-    for side in "pn":
-        assert re.search(rf"(?m)^vpin{side} load{side} out{side} 0$", deck)
-        assert re.search(rf"(?m)^rload{side} load{side} source{side} 50$", deck)
-        assert re.search(rf"(?m)^vsource{side} source{side} 0 0\.9$", deck)
-        assert re.search(rf"(?m)^cload{side} load{side} 0 100f$", deck)
+    assert_supplies_and_loads(deck)
     assert sorted(words[0] for words in elements) == sorted(
         ["vsupply", "vground", "iref", "vclk", "vt", "xdac"]
         + [f"{name}{side}" for side in "pn" for name in ("vpin", "rload", "vsource", "cload")])
