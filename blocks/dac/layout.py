@@ -506,6 +506,8 @@ RETIMING_SHIFT = 500
 BIAS_SHIFT = 3000
 BIAS_OVERLAP = 2300
 RETIMING_OVERLAP = 600
+# depth under the bias block's top edge of each met4 turn; vdd turns right of rep
+BIAS_TURNS = {"iref": 1100, "rep": 1800, "vdd": 1800}
 # names the top keeps from its cells' labels; vb is the iref pin
 KEPT = {
     "core": {"vb": "iref", "vcas": "vcas", "rep": "rep", "vss": "vss",
@@ -554,8 +556,8 @@ def dac(sizes, name="dac"):
     retiming = dac_retiming(sizes, name="retiming")
     bias = Design(name="bias", libname="javor")
     bias_ports, _ = draw_bias(bias, sizes)
-    (core_left, core_bottom), (_, core_top) = draw.extent(core)
-    (_, bias_bottom), (_, bias_top) = draw.extent(bias)
+    (_, core_bottom), (_, core_top) = draw.extent(core)
+    _, (_, bias_top) = draw.extent(bias)
     (_, retiming_bottom), _ = draw.extent(retiming)
 
     # the column from the core's origin
@@ -618,7 +620,7 @@ def _outputs(design, labels, straps):
         # the pin on met3 at the bus's middle
         if net == "outp":
             draw.via(design, "via3", x2, bus, "y", "x")
-        pin = draw.vwire(design, "met3", x2, bus - 600, bus)
+        draw.vwire(design, "met3", x2, bus - 600, bus)
         draw.label(design, net, "met3", [[x2 - half, bus - 600], [x2 + half, bus + half]])
         lengths[net] = [abs(x2 - x1) + bus - y1, abs(x3 - x2) + bus - y3,
                         2 * abs(turn - x2) + bus - y2]
@@ -647,8 +649,8 @@ def _bias_wires(design, labels, ports):
     """
     targets = {"iref": _label(labels["core"], "iref", "met3"), "rep": _label(labels["core"], "rep", "met3")}
     edge = ports["vcas"][1][1]
-    turns = {"iref": edge - 1100, "rep": edge - 1800}
-    for net, turn in turns.items():
+    for net in ("iref", "rep"):
+        turn = edge - BIAS_TURNS[net]
         x = int(draw.centre(ports[net])[0])
         line = targets[net]
         line_x, line_y = int(draw.centre(line)[0]), int(line[0][1]) + 300
@@ -668,7 +670,6 @@ def _bias_wires(design, labels, ports):
     draw.via(design, "via2", x, y, "x", "y")
     draw.via(design, "via3", x, y, "y", "y")
     draw.vwire(design, "met3", x, y - 200, y + 200, width=sky130a.via_pad("via3", "bottom", "y")[0])
-    return turns
 
 
 def _supplies(design, labels, ports, core_top):
@@ -696,7 +697,7 @@ def _supplies(design, labels, ports, core_top):
     bus_x, bus_y = int(bus[1][0]) - rows.TRACK_WIDTH // 2, int(draw.centre(bus)[1])
     x = int(draw.centre(ports["vdd"])[0])
     start = int(ports["vdd"][1][1]) - 300
-    turn = ports["vcas"][1][1] - 1800
+    turn = ports["vcas"][1][1] - BIAS_TURNS["vdd"]
     draw.via(design, "via3", x, start, "y", "y")
     draw.vwire(design, "met4", x, start, turn)
     draw.hwire(design, "met4", x, bus_x, turn)
