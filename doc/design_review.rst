@@ -351,7 +351,7 @@ Where the test or run comes with a later build step (architecture, Build order),
      - The mirror's well lies a group gap (0.6 um) clear of the P+ ring's tap.
      - lvs and drc on ``dac_bias`` and ``dac`` in ``signoff run``.
    * - 68
-     - With ``parasitics = "rc"`` the extracted ``dac`` holds 25,383 resistors, and one transient time point costs about 0.58 s of one core against about 3 ms with capacitance only. The step testbench did not end within signoff's 30 minutes at tt.
+     - With ``parasitics = "rc"`` the extracted ``dac`` holds 25,383 resistors, and the step testbench takes 3,241 s of one core at tt against 10.6 to 14.9 s with capacitance only, for the same 3,604 time points. It did not end within signoff's 30 minutes.
      - none on the design, the rc figures are not signed off
      - Sign-off keeps capacitance only. The rc figures come from runs of the same decks outside signoff (``doc/dac.rst``).
      - The cost runs of ``doc/dac.rst``.
@@ -365,6 +365,11 @@ Where the test or run comes with a later build step (architecture, Build order),
      - none, the run fails as it must
      - None.
      - ``tests/test_benches.py`` (a pair off the corners must fail the run).
+   * - 71
+     - With ``parasitics = "rc"`` the step testbench on ``dac`` read settling times of 1815 and 1836 ps at tt against 400 ps, a clk-to-crossing delay of 227 ps against 158 ps with capacitance only, and a switching spread of 13.1 ps. In that netlist the sources of the latch row's nfets lie 195 to 511 ohm from the vss port and its pfets 128 to 352 ohm from the vdd port, and the core's degeneration resistors 38 to 46 ohm from the vss port (effective resistance through the extracted resistor network alone, by a script that is not in the repository). The rows' guard rings are li1 only, so that met1 crosses them, and each ring meets its met3 supply trunk at one point, so the supply current of a row runs along li1 (about 75 ohm a micrometre). A single met3 trunk joins the latch row's vss to the core's ring.
+     - blocks acceptance after extraction with wire resistance; the signed-off capacitance-only figures do not see it
+     - None in this issue. The rows need supply rails in metal along each row, joined to the trunks at every channel, and the core's ring wider ties to the latch row's and bias block's vss. Where the supply resistance and where the coupling through the shared vss lie in the 1.8 ns was not traced, because one rc run of the step testbench takes about 55 minutes of one core.
+     - The rc runs of ``doc/dac.rst`` and the effective-resistance calculation on their netlist. No row judges it.
 
 Open questions
 --------------
