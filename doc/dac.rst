@@ -222,6 +222,8 @@ The capacitance-only cost is ngspice's own transient time (``rusage``) of the st
 
 With wire resistance the DAC fails its settling rows by far. At tt the gates cross 227 ps after the clk edge, against 158 ps with capacitance only, the output current does not settle within 1.59 ns of the crossing, and the gates of the three units cross up to 13.1 ps apart against 0.4 ps. At ss_hot the gates cross 270 ps after the edge, against 200 ps, settling takes 1045.5 and 1050.2 ps, and the spread is 12.3 ps. In the rc netlist the sources of the latch row's nfets lie 195 to 511 ohm from the vss port and its pfets 128 to 352 ohm from the vdd port, and the core's degeneration resistors 38 to 46 ohm from the vss port (effective resistance through the extracted resistor network, computed on the netlist by a script that is not in the repository). The latch row's guard rings are li1 alone, so that met1 can cross them, and each meets its supply trunk at one point, so every retimer's supply current runs along li1. ``doc/design_review.rst`` (row 71) gives the fix that the rows need, which this build step does not make.
 
+Two probes on copies of the tt run folder, run to the end of the rising step alone, separate the supplies from the signal wiring. As extracted, the probe gave the same 1815 ps as the whole run: the gates cross 227.5 ps after the edge, and the current leaves the band again at the falling clock edge (26.6 uA at 1.0 ns) and at the next change of t, with vb moving by up to 6.9 mV. With every resistor inside vss and inside vdd set to 1 mOhm, the gates cross 162.5 ps after the edge, within 5 ps of the capacitance-only netlist, the glitches at the clock and t edges are gone, and the current settles in 678 ps: it lies 8.0 uA above its final value at 500 ps and 2.3 uA at 1 ns. The supply network therefore sets the gate delay and the glitches, and the resistance of the signal wiring alone still leaves a tail that misses 400 ps.
+
 The rc netlist costs far more than the 1.5 times that would allow it in sign-off, so CI keeps capacitance only and the rc figures are given here alone.
 
 CI budget

@@ -368,7 +368,7 @@ Where the test or run comes with a later build step (architecture, Build order),
    * - 71
      - With ``parasitics = "rc"`` the step testbench on ``dac`` read settling times of 1815 and 1836 ps at tt against 400 ps, a clk-to-crossing delay of 227 ps against 158 ps with capacitance only, and a switching spread of 13.1 ps. In that netlist the sources of the latch row's nfets lie 195 to 511 ohm from the vss port and its pfets 128 to 352 ohm from the vdd port, and the core's degeneration resistors 38 to 46 ohm from the vss port (effective resistance through the extracted resistor network alone, by a script that is not in the repository). The rows' guard rings are li1 only, so that met1 crosses them, and each ring meets its met3 supply trunk at one point, so the supply current of a row runs along li1 (about 75 ohm a micrometre). A single met3 trunk joins the latch row's vss to the core's ring.
      - blocks acceptance after extraction with wire resistance; the signed-off capacitance-only figures do not see it
-     - None in this issue. The rows need supply rails in metal along each row, joined to the trunks at every channel, and the core's ring wider ties to the latch row's and bias block's vss. Where the supply resistance and where the coupling through the shared vss lie in the 1.8 ns was not traced, because one rc run of the step testbench takes about 55 minutes of one core.
+     - None in this issue. The rows need supply rails in metal along each row, joined to the trunks at every channel, and the core's ring wider ties to the latch row's and bias block's vss. A probe with every resistor inside vss and vdd set to 1 mOhm crossed the gates within 5 ps of the capacitance-only netlist and removed the glitches at the clock and t edges, but still settled in 678 ps at tt, so the resistance of the signal wiring needs work as well, which was not traced further (one rc run of the step testbench takes about 55 minutes of one core).
      - The rc runs of ``doc/dac.rst`` and the effective-resistance calculation on their netlist. No row judges it.
 
 Open questions
