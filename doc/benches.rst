@@ -410,13 +410,13 @@ Ports
      - Description
    * - vdd
      - supply
-     - 1.8 V (1.71 to 1.89 V)
+     - 1.8 V (1.71 to 1.89 V); the settling rows assume ideal supplies
    * - vss
      - supply
-     - ground and substrate
+     - ground and substrate; the settling rows assume ideal supplies
    * - clk
      - input
-     - 500 MHz clock, rail to rail, active rising edge
+     - 500 MHz clock, rail to rail, active rising edge, with 30 ps edges at the pin
    * - t[2:0]
      - input
      - thermometer code from the quantizer, stable from 200 ps before to 100 ps after the rising edge of clk at the pin

@@ -15,13 +15,13 @@ Ports
      - Function
    * - vdd
      - supply
-     - 1.8 V (1.71 to 1.89 V), the latch row and the bias block's mirror, on the latch row's met2 bus at the top
+     - 1.8 V (1.71 to 1.89 V), the latch row and the bias block's mirror, on the latch row's met2 bus at the top; the settling rows assume ideal supplies
    * - vss
      - supply
-     - ground and substrate, on the latch row's met2 bus and the core's P+ ring
+     - ground and substrate, on the latch row's met2 bus and the core's P+ ring; the settling rows assume ideal supplies
    * - clk
      - input
-     - 500 MHz clock, rail to rail, active rising edge, on met3 at the top edge
+     - 500 MHz clock, rail to rail, active rising edge, with 30 ps edges at the pin, on met3 at the top edge
    * - t0, t1, t2
      - input
      - thermometer code of units 1 to 3, stable 200 ps before the rising edge and held 100 ps after it, on met3 at the top edge
@@ -136,7 +136,7 @@ The figures below come from ``signoff run signoff/dac.toml`` in the work tree at
 
 Over 30 mismatch samples at tt in the same run, the spread ran from 0.82 to 2.89 ps (sample 24) against the 15 ps of ``switching_spread_mc``, with a mean of 1.75 ps. ``settle_rise_ps`` ran from 309.1 to 313.0 ps and ``settle_fall_ps`` from 267.1 to 271.0 ps, which no row judges over mismatch.
 
-The locked rows ``settle_rise``, ``settle_fall``, ``switching_spread``, ``switching_spread_mc`` and ``area`` are met. The project's stretch row ``dac_settle_rise`` (350 ps) is missed at ss_cold and ss_hot, and ``dac_settle_fall`` is met.
+The locked rows ``switching_spread``, ``switching_spread_mc`` and ``area`` are met. The locked rows ``settle_rise`` and ``settle_fall`` are met with ideal supplies and with clk and t driven by ideal sources with 30 ps edges. A slower clock edge at the pin lengthens the settling at ss_hot, and resistance in the supply feeds lets the clk and t edges move the output current out of its band after it has settled, and either can make the rows fail. The project's stretch row ``dac_settle_rise`` (350 ps) is missed at ss_cold and ss_hot, and ``dac_settle_fall`` is met.
 
 Cost of the top's wiring
 ~~~~~~~~~~~~~~~~~~~~~~~~

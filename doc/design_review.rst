@@ -3,7 +3,7 @@ Design review
 
 The architecture and the locked specification of javor were read for faults before design work began. Each row below gives a failing case, its severity, the fix and the test or run that covers it. Rows 1 to 8 come from that first reading, rows 9 and 10 from a second reading of the same documents, row 11 records a limit of the locked rows, and rows 12 to 17 were found while the unit cell was built and signed off. Rows 18 to 22 come from a reading of build steps 2 and 3 after the unit cell was signed off, rows 23 to 29 were found while the sizing script, the placers and the resized cells were built, rows 30 to 35 while the DAC core and its placement checker were drawn, and rows 36 to 44 while the retimers, the clock tree, the latch row and the bias block were built. Rows 45 to 51 come from the third review round, the design review of the DAC top, held after the latch row and the bias block were signed off. No limit was eased for any of them.
 
-Where the test or run comes with a later build step (architecture, Build order), the row names that step, and the run has not been made yet. Rows 45 to 51 name the issue that brings it instead. Rows 52 to 62 were found while the latch row was redesigned and the ``cells_step`` testbench was built, and rows 63 onwards while the bias block was redrawn and the DAC top and its step testbench were built.
+Where the test or run comes with a later build step (architecture, Build order), the row names that step, and the run has not been made yet. Rows 45 to 51 name the issue that brings it instead. Rows 52 to 62 were found while the latch row was redesigned and the ``cells_step`` testbench was built, rows 63 to 71 while the bias block was redrawn and the DAC top and its step testbench were built, and row 72 in a reading of the DAC's documents.
 
 .. list-table::
    :header-rows: 1
@@ -370,6 +370,11 @@ Where the test or run comes with a later build step (architecture, Build order),
      - blocks acceptance after extraction with wire resistance; the signed-off capacitance-only figures do not see it
      - None in this issue. The rows need supply rails in metal along each row, joined to the trunks at every channel, and the core's ring wider ties to the latch row's and bias block's vss. A probe with every resistor inside vss and vdd set to 1 mOhm crossed the gates within 5 ps of the capacitance-only netlist and removed the glitches at the clock and t edges, but still settled in 678 ps at tt, so the resistance of the signal wiring needs work as well, which was not traced further (one rc run of the step testbench takes about 55 minutes of one core).
      - The rc runs of ``doc/dac.rst`` and the effective-resistance calculation on their netlist. No row judges it.
+   * - 72
+     - The documents named neither condition of the settling rows: 30 ps clk edges at the pin and ideal supplies.
+     - documents only
+     - Both named in the DAC port tables and the step testbench section.
+     - None; every testbench uses both.
 
 Open questions
 --------------
