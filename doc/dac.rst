@@ -224,7 +224,7 @@ With wire resistance the DAC fails its settling rows by far. At tt the gates cro
 
 Two probes on copies of the tt run folder, run to the end of the rising step alone, separate the supplies from the signal wiring. As extracted, the probe gave the same 1815 ps as the whole run: the gates cross 227.5 ps after the edge, and the current leaves the band again at the falling clock edge (26.6 uA at 1.0 ns) and at the next change of t, with vb moving by up to 6.9 mV. With every resistor inside vss and inside vdd set to 1 mOhm, the gates cross 162.5 ps after the edge, within 5 ps of the capacitance-only netlist, the glitches at the clock and t edges are gone, and the current settles in 678 ps: it lies 8.0 uA above its final value at 500 ps and 2.3 uA at 1 ns. The supply network therefore sets the gate delay and the glitches, and the resistance of the signal wiring alone still leaves a tail that misses 400 ps.
 
-The rc netlist costs far more than the 1.5 times that would allow it in sign-off, so CI keeps capacitance only and the rc figures are given here alone.
+The rc netlist costs far more than the 1.5 times that would allow it in sign-off, so signoff extracts ``dac`` with capacitance only and the rc figures are given here alone. The locked rows ``settle_rise_rc``, ``settle_fall_rc`` and ``switching_spread_rc`` hold the rc extraction to the same 400 ps and 15 ps at every corner. They need the second view ``dac_rc`` and the short ``step_rc`` testbench, which are not built yet, and stay open in ``signoff/pending``.
 
 CI budget
 ~~~~~~~~~

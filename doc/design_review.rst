@@ -352,8 +352,8 @@ Where the test or run comes with a later build step (architecture, Build order),
      - lvs and drc on ``dac_bias`` and ``dac`` in ``signoff run``.
    * - 68
      - With ``parasitics = "rc"`` the extracted ``dac`` holds 25,383 resistors, and the step testbench takes 3,241 s of one core at tt against 10.6 to 14.9 s with capacitance only, for the same 3,604 time points. It did not end within signoff's 30 minutes.
-     - none on the design, the rc figures are not signed off
-     - Sign-off keeps capacitance only. The rc figures come from runs of the same decks outside signoff (``doc/dac.rst``).
+     - none on the design; the locked rc rows stay open until their testbench fits CI
+     - signoff extracts ``dac`` with capacitance only. The rc figures come from runs of the same decks outside signoff (``doc/dac.rst``). The locked rc rows need the view ``dac_rc`` and a shorter testbench, not built yet.
      - The cost runs of ``doc/dac.rst``.
    * - 69
      - On the schematic netlists at tt, the step testbench read settling times of about 1,190 and 1,215 ps, because the output current dips by about 3.6 uA just after the falling clock edge at 8 ns, against a 6 uA band. On the extracted ``dac`` at tt the differential current stays within 1.5 uA of its final value from 7.6 to 8.6 ns, across the falling edge, and its clk-high and clk-low means from 9 to 11 ns differ by 0.05 uA (a probe on a copy of the run folder of ``signoff sim signoff/dac.toml step --corner tt`` at commit c7e50f0).
@@ -367,9 +367,9 @@ Where the test or run comes with a later build step (architecture, Build order),
      - ``tests/test_benches.py`` (a pair off the corners must fail the run).
    * - 71
      - With ``parasitics = "rc"`` the step testbench on ``dac`` read settling times of 1815 and 1836 ps at tt against 400 ps, a clk-to-crossing delay of 227 ps against 158 ps with capacitance only, and a switching spread of 13.1 ps. In that netlist the sources of the latch row's nfets lie 195 to 511 ohm from the vss port and its pfets 128 to 352 ohm from the vdd port, and the core's degeneration resistors 38 to 46 ohm from the vss port (effective resistance through the extracted resistor network alone, by a script that is not in the repository). The rows' guard rings are li1 only, so that met1 crosses them, and each ring meets its met3 supply trunk at one point, so the supply current of a row runs along li1 (about 75 ohm a micrometre). A single met3 trunk joins the latch row's vss to the core's ring.
-     - blocks acceptance after extraction with wire resistance; the signed-off capacitance-only figures do not see it
+     - blocks acceptance after extraction with wire resistance; the capacitance-only figures do not see it
      - None in this issue. The rows need supply rails in metal along each row, joined to the trunks at every channel, and the core's ring wider ties to the latch row's and bias block's vss. A probe with every resistor inside vss and vdd set to 1 mOhm crossed the gates within 5 ps of the capacitance-only netlist and removed the glitches at the clock and t edges, but still settled in 678 ps at tt, so the resistance of the signal wiring needs work as well, which was not traced further (one rc run of the step testbench takes about 55 minutes of one core).
-     - The rc runs of ``doc/dac.rst`` and the effective-resistance calculation on their netlist. No row judges it.
+     - The rc runs of ``doc/dac.rst`` and the effective-resistance calculation on their netlist. The locked rows ``settle_rise_rc``, ``settle_fall_rc`` and ``switching_spread_rc`` judge it and stay open in ``signoff/pending``.
    * - 72
      - The documents named neither condition of the settling rows: 30 ps clk edges at the pin and ideal supplies.
      - documents only
